@@ -7,6 +7,7 @@ VDD    ?= 1.8
 RANGE  ?= lo
 SEED   ?= 7
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 
 CONFIG := signoff/godquar.toml
 KIT    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
@@ -48,6 +49,16 @@ test:
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-layout extract pex-sim model datasheet:
+# ---- core layout -------------------------------------------------------------
+# The layout scripts need the klayout module, which PYTHON_EXE has.
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/godquar_core.py build/gds/godquar_core.gds
+	$(PYTHON_EXE) doc/plot_layout.py build/gds/godquar_core.gds doc/godquar_core_layout.png
+
+extract: layout
+	signoff extract signoff/godquar_core.toml godquar_core
+
+pex-sim model datasheet:
 	@echo "make $@: not built yet; the core layout, its extraction, the model and the datasheet come later" >&2
 	@exit 1
