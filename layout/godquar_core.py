@@ -48,6 +48,9 @@ CHANNEL_TRACKS = {"A": -3.0, "B": -5.0, "S1": -7.0, "S2": -8.0, "S3": -9.0, "S4"
 SHIELD_TRACKS  = [-2.0, -4.0, -6.0]
 SQUARING_Y     = 0.0
 TRIODE_TOP     = -11.75
+
+# The triode row sits off centre so that each triode drain rises under the
+# middle of a squaring device, clear of the drops that come down to the tracks.
 TRIODE_X       = 66.23
 LEFT_EDGE      = -4.0
 RIGHT_EDGE     = 246.5
