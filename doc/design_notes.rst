@@ -123,3 +123,50 @@ at ss, 0 C and 18 % below it at ff, 70 C. The res_high_po corners move the load 
 same way (high at ss, low at ff), so demod spans 147 to 244 mV over the three
 corners. The string was lengthened to 4 × 460 um at 0.69 um width, which centres
 the typical demod at 197 mV between the two limits of the function row.
+
+11. Load source degeneration and headroom
+-----------------------------------------
+
+Each pfet_01v8 load source ran in weak inversion with a gm of 125 uS, so 1 mV of
+threshold difference between the two sources moved X by 24.5 mV, and the sources
+gave most of the noise. They are now pfet_01v8_lvt stacks with res_high_po
+degeneration. The first cut used 29 kΩ (0.27 V of drop) on 377/31.4 stacks. The
+sources then lost current above about 1.09 V at ss, 1.62 V, 0 C, while the hi-range
+grid corners take a node to 1.13 V, and linearity_hi read 7.7 % at slow_cold (dcgrid).
+The drop was cut to 0.16 V (17 kΩ) and the stacks widened to 500/31.4, so a source
+keeps its current within 0.2 % up to 1.17 V there (a drain sweep of one source at
+slow_cold). This leaves a gm of about 43 uS, 8 mV at X for 1 mV of threshold.
+
+12. Trim centring
+-----------------
+
+With the input common mode 20 mV below VQ, the core current fell below the fixed
+source current and the trims cut off (finding 12 of the review). The source bias
+diode now takes a mirrored copy of one trim's current on top of 2 uA from the bias
+block, so the sources follow the core current and the trims stay between 0.5 and
+1.5 uA over ±50 mV. This loop runs through the large source gates. Without a filter
+it cut the CMFB phase margin from 55.7° to 42.3° at tt (stability), because it adds
+a doublet below the crossover. A 1 MΩ and 2 pF filter at the copy's gate gave 49°.
+A 1 uA bias share with a gain of 4.5 in the centring loop slowed start-up to 89 us
+at tt, because the source gates slewed at 1 uA, so the bias share stayed at 2 uA
+and the loop gain is 3.
+
+13. CMFB margin with lvt sources
+--------------------------------
+
+Even with the centring path filtered out, the lvt sources cost about 8° of CMFB
+margin against the pfet_01v8 ones (47.6° against 54.6° at tt, with a 1 nF filter
+in a scratch netlist). The trims were reduced from 57/7 to 20/10, which quarters
+their gate capacitance and moves the pole at CMO above 4 MHz, and the zero resistor
+was raised from 22 to 30 squares. The margin is then 57.1° at tt and 54.9° at
+fast_hot (stability).
+
+14. Start-up with trim centring
+-------------------------------
+
+At slow_cold the trim-centring path made start-up wait for the CMFB amplifier to
+slew CMO across the 51 pF from VDD to 0.42 V, and settling took 91.5 us (startup).
+A small lvt pfet from CMO to ground, gated by the centre tap, now pulls CMO to one
+threshold above the collapsed nodes at power-up. It is off in operation, where CMO
+sits below the centre tap or at most 0.1 V above it. Settling is 56 to 66 us over the
+three corners and at ss, 1.62 V, 0 C with low passives.
