@@ -2,7 +2,15 @@
 * ============================================================================
 * demod.sp   full-scale in-phase X and Y, demodulated mean
 * ============================================================================
+* The leaf cells are included for a configuration that lists only some of
+* them (the drawn core's). signoff drops the deck's copy of every cell that it
+* supplies itself.
 .include ../cells/godquar.spice
+.include ../cells/godquar_core.spice
+.include ../cells/godquar_replica.spice
+.include ../cells/godquar_load.spice
+.include ../cells/godquar_amp.spice
+.include ../cells/godquar_bias.spice
 .include drive.spice
 
 .param vdd=1.8  hi=0  xdc=0  ydc=0  xac=0  yamp=0.2  fsig=50k
