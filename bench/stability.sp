@@ -69,7 +69,7 @@ while index < conditions
   alterparam cmv=0
   alterparam cmi=0
   reset
-  ac dec 20 100 1G
+  ac dec 20 0.1 1G
   let real_driver = real(v(out))
   let imag_driver = imag(v(out))
   let real_load = real(v(fb))
@@ -78,7 +78,7 @@ while index < conditions
   alterparam ampv=0
   alterparam ampi=1
   reset
-  ac dec 20 100 1G
+  ac dec 20 0.1 1G
   let real_probe = real(i(vampprobe))
   let imag_probe = imag(i(vampprobe))
   wrdata amp_current_{$condition}.txt real_probe imag_probe
@@ -87,7 +87,7 @@ while index < conditions
   alterparam ampi=0
   alterparam cmv=1
   reset
-  ac dec 20 100 1G
+  ac dec 20 0.1 1G
   let real_driver = real(v(cmo))
   let imag_driver = imag(v(cmo))
   let real_load = real(v(cmg))
@@ -96,7 +96,7 @@ while index < conditions
   alterparam cmv=0
   alterparam cmi=1
   reset
-  ac dec 20 100 1G
+  ac dec 20 0.1 1G
   let real_probe = real(i(vcmprobe))
   let imag_probe = imag(i(vcmprobe))
   wrdata cmfb_current_{$condition}.txt real_probe imag_probe

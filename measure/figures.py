@@ -89,10 +89,17 @@ def phase_margin(frequency, loop_gain):
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     magnitude = np.abs(loop_gain)
+    if frequency.size < 2 or magnitude.shape != frequency.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a phase margin needs a rising frequency sweep and one loop gain a point")
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so there is no crossover")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    if abs(phase[0]) > 45:
+
+    # A dominant pole below the first point leaves up to 90 degrees of lag there,
+    # with the magnitude already falling. Positive feedback starts near +180 degrees,
+    # or near +90 degrees when its own pole lies below the sweep.
+    falling = magnitude[1] < magnitude[0]
+    if not (-45 <= phase[0] <= 45 or (-135 <= phase[0] < -45 and falling)):
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees: positive feedback or a reversed probe")
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:

@@ -111,8 +111,43 @@ def test_phase_margin_of_two_poles():
 
 def test_phase_margin_rejects_positive_feedback():
     frequency = np.logspace(1, 9, 81)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="positive feedback"):
         figures.phase_margin(frequency, -100 / (1 + 1j * frequency / 1e3))
+
+
+def exact_margin(dc_gain, first_pole, second_pole):
+    """Unity-gain frequency and phase margin of dc_gain/(1 + s/first_pole)/(1 + s/second_pole), poles in Hz."""
+    frequency = np.logspace(0, 9, 900001)
+    s = 1j * frequency
+    loop_gain = dc_gain / (1 + s / first_pole) / (1 + s / second_pole)
+    index = np.argmin(np.abs(np.abs(loop_gain) - 1))
+    return frequency[index], 180 + np.degrees(np.angle(loop_gain[index]))
+
+
+def test_phase_margin_with_the_dominant_pole_below_the_sweep():
+    frequency = np.logspace(2, 9, 141)
+    s = 1j * frequency
+    loop_gain = 1e5 / (1 + s / 10) / (1 + s / 2e6)
+    margin, crossing = figures.phase_margin(frequency, loop_gain)
+    expected_crossing, expected_margin = exact_margin(1e5, 10, 2e6)
+    assert np.degrees(np.angle(loop_gain[0])) < -80
+    assert crossing == pytest.approx(expected_crossing, rel=0.02)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+    assert 60 < margin < 70
+
+
+def test_phase_margin_rejects_positive_feedback_with_its_pole_below_the_sweep():
+    frequency = np.logspace(2, 9, 141)
+    s = 1j * frequency
+    with pytest.raises(MeasureError, match="positive feedback"):
+        figures.phase_margin(frequency, -1e5 / (1 + s / 10) / (1 + s / 2e6))
+
+
+def test_phase_margin_rejects_a_lag_with_rising_magnitude():
+    frequency = np.logspace(2, 9, 141)
+    s = 1j * frequency
+    with pytest.raises(MeasureError, match="positive feedback"):
+        figures.phase_margin(frequency, 1e3 * (1 + s / 1e4) * np.exp(-1j * np.pi / 2) / (1 + s / 1e5) ** 2)
 
 
 def test_phase_margin_needs_a_crossover():
