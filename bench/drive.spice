@@ -3,6 +3,7 @@
 * ============================================================================
 * X and Y are set as differential voltages on xd and yd, then split about a
 * buffered copy of VQ, so that the sources draw no DC current from VQ.
+* cmoffset moves the input common mode of X and Y away from VQ.
 
 * ---- references ------------------------------------------------------------
 vcmsrc   vcms   0      0.9
@@ -11,13 +12,15 @@ vrngsrc  rngs   0      {hi*vdd}
 rrng     rngs   rng    10k
 
 * ---- X and Y about VQ ------------------------------------------------------
+.param cmoffset=0
 eqbuf    vqb    0      vq     0      1
+vcmoff   vqc    vqb    dc {cmoffset}
 vx       xd     0      dc {xdc} ac {xac} sin({xdc} {xamp} {fsig})
 vy       yd     0      dc {ydc} sin({ydc} {yamp} {fsig})
-exp      xps    vqb    xd     0      0.5
-exn      xns    vqb    xd     0     -0.5
-eyp      yps    vqb    yd     0      0.5
-eyn      yns    vqb    yd     0     -0.5
+exp      xps    vqc    xd     0      0.5
+exn      xns    vqc    xd     0     -0.5
+eyp      yps    vqc    yd     0      0.5
+eyn      yns    vqc    yd     0     -0.5
 rxp      xps    xp     10k
 rxn      xns    xn     10k
 ryp      yps    yp     10k

@@ -27,7 +27,18 @@ let trim_a = @m.xdut.xload.xta.msky130_fd_pr__pfet_01v8[id]
 let trim_b = @m.xdut.xload.xtb.msky130_fd_pr__pfet_01v8[id]
 wrdata offset.txt v(xd) v(out) v(vcm) trim_a trim_b
 
+* ---- lo range trim floor, zero input, common mode 50 mV below VQ ------------
+alterparam ydc=0
+alterparam cmoffset=-0.05
+reset
+save @m.xdut.xload.xta.msky130_fd_pr__pfet_01v8[id] @m.xdut.xload.xtb.msky130_fd_pr__pfet_01v8[id]
+op
+let trim_a = @m.xdut.xload.xta.msky130_fd_pr__pfet_01v8[id]
+let trim_b = @m.xdut.xload.xtb.msky130_fd_pr__pfet_01v8[id]
+wrdata floor.txt trim_a trim_b
+
 * ---- hi range feedthrough, X at zero ---------------------------------------
+alterparam cmoffset=0
 alterparam hi=1
 alterparam ydc=0
 alterparam yamp=0.2

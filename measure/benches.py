@@ -18,6 +18,10 @@ FULL_SCALE_Y = 0.2
 DEMOD_START, DEMOD_PERIODS = 40e-6, 4
 FEEDTHROUGH_START, FEEDTHROUGH_PERIODS = 20e-6, 2
 STARTUP_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
+RANGESTEP_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
+RANGESTEP_GRID = 1e-6
+RANGESTEP_HOLD = 200e-6
+CM_OFFSETS = {"below": -0.05, "nominal": 0.0, "above": 0.05}
 
 
 def _output(table):
@@ -66,11 +70,13 @@ def demod(folder):
 def mismatch(folder):
     folder = Path(folder)
     offset = read(folder / "offset.txt", ["v(xd)", "v(out)", "v(vcm)", "trim_a", "trim_b"])
+    floor = read(folder / "floor.txt", ["trim_a", "trim_b"])
     carrier = read(folder / "feedthrough.txt", ["time", "v(out)", "v(vcm)"])
     amplitude = figures.tone(carrier["time"], _output(carrier), CARRIER, FEEDTHROUGH_START, FEEDTHROUGH_PERIODS)
     return {"offset_mv": 1e3 * figures.line_offset(offset["v(xd)"], _output(offset)),
             "feedthrough_pct": 100 * amplitude / figures.FULL_SCALE_OUT,
-            "trim_min_ua": 1e6 * min(np.min(offset["trim_a"]), np.min(offset["trim_b"]))}
+            "trim_min_ua": 1e6 * min(np.min(floor["trim_a"]), np.min(floor["trim_b"])),
+            "trim_sweep_min_ua": 1e6 * min(np.min(offset["trim_a"]), np.min(offset["trim_b"]))}
 
 
 def startup(folder):
@@ -102,5 +108,51 @@ def stability(folder):
     return found
 
 
+def cmoffset(folder):
+    folder, found = Path(folder), {}
+    for name in FULL_SCALE_X:
+        levels = {}
+        for condition in ("zero", "full"):
+            table = read(folder / f"cm_{condition}_{name}.txt", ["common_mode", "v(out)", "v(vcm)"])
+            output = _output(table)
+            for label, common_mode in CM_OFFSETS.items():
+                match = np.nonzero(np.abs(table["common_mode"] - common_mode) < 1e-6)[0]
+                if match.size != 1:
+                    raise MeasureError(f"cm_{condition}_{name}.txt has {match.size} points at {1e3 * common_mode:+.0f} mV common mode, not one")
+                levels[condition, label] = output[match[0]]
+                found[f"cm_{condition}_{name}_{label}_mv"] = 1e3 * output[match[0]]
+        found[f"cm_zero_{name}_mv"] = 1e3 * max(abs(levels["zero", label]) for label in CM_OFFSETS)
+        found[f"cm_fs_shift_{name}_mv"] = 1e3 * max(abs(levels["full", label] - levels["full", "nominal"])
+                                                    for label in CM_OFFSETS if label != "nominal")
+    return found
+
+
+def rangestep(folder):
+    table = read(Path(folder) / "rangestep.txt", ["time", "v(out)", "v(vcm)", "v(rng)", "v(vq)", "v(xp)", "v(xn)"])
+    time = table["time"]
+    rising, falling = figures.edges(time, table["v(rng)"], 0.5 * np.max(table["v(rng)"]))
+    if rising.size != 1 or falling.size != 1 or not rising[0] < falling[0]:
+        raise MeasureError(f"RNG must rise once and then fall once; it rises {rising.size} and falls {falling.size} times")
+    up, down = rising[0], falling[0]
+    window = 1 / CARRIER
+    moments, level = figures.sliding_mean(time, _output(table), window, RANGESTEP_GRID)
+    common_mode = 0.5 * (table["v(xp)"] + table["v(xn)"]) - table["v(vq)"]
+    found = {}
+    for name, start, stop in (("up", up, down), ("down", down, time[-1])):
+        if stop - start < RANGESTEP_HOLD:
+            raise MeasureError(f"the {name} step is held for {1e6 * (stop - start):.0f} us, less than {1e6 * RANGESTEP_HOLD:.0f} us")
+        inside = (moments >= start) & (moments <= stop)
+        final = figures.mean(time, _output(table), stop - window, stop)
+        found[f"rng_settle_{name}_us"] = 1e6 * (figures.settling(moments[inside], level[inside], final, RANGESTEP_TOLERANCE) - start)
+        found[f"rng_final_{name}_mv"] = 1e3 * final
+        after = inside & (moments >= start + window)
+        found[f"rng_extreme_{name}_mv"] = 1e3 * level[after][np.argmax(np.abs(level[after] - final))]
+        span = (time >= start) & (time <= stop)
+        found[f"rng_cm_{name}_mv"] = 1e3 * common_mode[span][np.argmax(np.abs(common_mode[span]))]
+    found["rng_before_mv"] = 1e3 * figures.mean(time, _output(table), up - window, up)
+    found["rng_settle_us"] = max(found["rng_settle_up_us"], found["rng_settle_down_us"])
+    return found
+
+
 BENCHES = {"dcgrid": dcgrid, "bandwidth": bandwidth, "demod": demod, "mismatch": mismatch,
-           "startup": startup, "stability": stability}
+           "startup": startup, "stability": stability, "cmoffset": cmoffset, "rangestep": rangestep}

@@ -155,3 +155,37 @@ def settling(time, values, target, tolerance):
     if outside[-1] == values.size - 1:
         raise MeasureError(f"the waveform ends at {values[-1]:.4g}, outside {target:.4g} +- {tolerance:.3g}")
     return time[outside[-1] + 1]
+
+
+def _integral(time, values, moments):
+    """The integral of a piecewise-linear waveform from time[0] to each moment."""
+    cumulative = np.concatenate([[0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    index = np.clip(np.searchsorted(time, moments, side="right") - 1, 0, time.size - 2)
+    at = np.interp(moments, time, values)
+    return cumulative[index] + (moments - time[index]) * (values[index] + at) / 2
+
+
+def sliding_mean(time, values, window, step):
+    """Moments from time[0] + window to the end, every step, and the mean over the window ending at each."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("a waveform needs rising time and one value a time point")
+    if window <= 0 or step <= 0 or time[-1] - time[0] < window + step:
+        raise MeasureError(f"a {window:.3g} s sliding mean every {step:.3g} s does not fit in the run")
+    count = int(np.floor((time[-1] - time[0] - window) / step + 1e-6)) + 1
+    moments = np.minimum(time[0] + window + step * np.arange(count), time[-1])
+    level = (_integral(time, values, moments) - _integral(time, values, moments - window)) / window
+    return moments, level
+
+
+def edges(time, values, threshold):
+    """Interpolated times at which a waveform crosses threshold upwards and downwards."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise MeasureError("a waveform needs one value a time point")
+    above = values > threshold
+    crossings = np.nonzero(above[1:] != above[:-1])[0]
+    share = (threshold - values[crossings]) / (values[crossings + 1] - values[crossings])
+    moments = time[crossings] + share * (time[crossings + 1] - time[crossings])
+    upward = above[crossings + 1]
+    return moments[upward], moments[~upward]

@@ -70,17 +70,31 @@ def test_demod_mean(tmp_path):
     assert found["node_min_mv"] < 700
 
 
-def test_mismatch_offset_and_feedthrough(tmp_path):
+def write_mismatch(folder, floor_a, floor_b):
     x = np.linspace(-0.02, 0.02, 9)
-    write(tmp_path / "offset.txt", {"v-sweep": x, "v(xd)": x, "v(out)": 0.9 + 4 * (x + 0.002), "v(vcm)": 0.9 + 0 * x,
-                                    "trim_a": 0.8e-6 + 5e-6 * x, "trim_b": 0.9e-6 - 5e-6 * x})
+    write(folder / "offset.txt", {"v-sweep": x, "v(xd)": x, "v(out)": 0.9 + 4 * (x + 0.002), "v(vcm)": 0.9 + 0 * x,
+                                  "trim_a": 0.8e-6 + 5e-6 * x, "trim_b": 0.9e-6 - 5e-6 * x})
+    write(folder / "floor.txt", {"trim_a": [floor_a], "trim_b": [floor_b]})
     time = np.linspace(0, 60e-6, 3001)
     out = 0.9 + 0.02 * np.sin(2 * np.pi * 50e3 * time)
-    write(tmp_path / "feedthrough.txt", {"time": time, "v(out)": out, "v(vcm)": 0.9 + 0 * time})
+    write(folder / "feedthrough.txt", {"time": time, "v(out)": out, "v(vcm)": 0.9 + 0 * time})
+
+
+@pytest.mark.parametrize("floor_a, floor_b", [(0.45e-6, 0.3e-6), (0.3e-6, 0.45e-6)])
+def test_mismatch_offset_feedthrough_and_trim_floor(tmp_path, floor_a, floor_b):
+    write_mismatch(tmp_path, floor_a, floor_b)
     found = benches.mismatch(tmp_path)
     assert found["offset_mv"] == pytest.approx(-2, rel=1e-6)
     assert found["feedthrough_pct"] == pytest.approx(5, rel=1e-3)
-    assert found["trim_min_ua"] == pytest.approx(0.7)
+    assert found["trim_min_ua"] == pytest.approx(0.3)
+    assert found["trim_sweep_min_ua"] == pytest.approx(0.7)
+
+
+def test_mismatch_needs_the_trim_floor_point(tmp_path):
+    write_mismatch(tmp_path, 0.45e-6, 0.3e-6)
+    (tmp_path / "floor.txt").unlink()
+    with pytest.raises(MeasureError, match="floor.txt"):
+        benches.mismatch(tmp_path)
 
 
 def test_startup_settling(tmp_path):
@@ -127,6 +141,122 @@ def test_stability_takes_the_worst_condition(tmp_path, order):
     worst = 1e3 / 1.001 / (1 + s / (2 * np.pi * 2e3)) / (1 + s / (2 * np.pi * 4e6))
     crossing = np.argmin(np.abs(np.abs(worst) - 1))
     assert found["cmfb_pm_deg"] == pytest.approx(180 + np.degrees(np.angle(worst[crossing])), abs=0.2)
+
+
+# ---- input common mode -------------------------------------------------------
+
+def write_common_mode(folder, name, zero, full):
+    for condition, levels in (("zero", zero), ("full", full)):
+        offsets = [-0.05, 0.0, 0.05]
+        write(folder / f"cm_{condition}_{name}.txt",
+              {"v-sweep": offsets, "common_mode": offsets, "v(out)": [0.91 + level for level in levels],
+               "v(vcm)": [0.91] * 3})
+
+
+@pytest.mark.parametrize("zero, full, worst_zero, worst_shift", [
+    ((0.025, 0.001, -0.003), (0.380, 0.393, 0.401), 25, 13),
+    ((0.003, -0.001, -0.025), (0.399, 0.393, 0.373), 25, 20),
+])
+def test_cmoffset_takes_the_worst_offset(tmp_path, zero, full, worst_zero, worst_shift):
+    write_common_mode(tmp_path, "lo", zero, full)
+    write_common_mode(tmp_path, "hi", (0.002, 0.0005, 0.001), (0.392, 0.394, 0.390))
+    found = benches.cmoffset(tmp_path)
+    assert found["cm_zero_lo_mv"] == pytest.approx(worst_zero)
+    assert found["cm_fs_shift_lo_mv"] == pytest.approx(worst_shift)
+    assert found["cm_full_lo_nominal_mv"] == pytest.approx(393)
+    assert found["cm_zero_lo_below_mv"] == pytest.approx(1e3 * zero[0])
+    assert found["cm_zero_hi_mv"] == pytest.approx(2)
+    assert found["cm_fs_shift_hi_mv"] == pytest.approx(4)
+
+
+def test_cmoffset_needs_every_offset(tmp_path):
+    write_common_mode(tmp_path, "lo", (0, 0, 0), (0.4, 0.4, 0.4))
+    write_common_mode(tmp_path, "hi", (0, 0, 0), (0.4, 0.4, 0.4))
+    offsets = [-0.05, 0.0, 0.04]
+    write(tmp_path / "cm_full_hi.txt", {"v-sweep": offsets, "common_mode": offsets, "v(out)": [1.3] * 3, "v(vcm)": [0.9] * 3})
+    with pytest.raises(MeasureError, match="cm_full_hi"):
+        benches.cmoffset(tmp_path)
+
+
+def test_cmoffset_fails_on_a_missing_file(tmp_path):
+    write_common_mode(tmp_path, "lo", (0, 0, 0), (0.4, 0.4, 0.4))
+    with pytest.raises(MeasureError, match="no such file"):
+        benches.cmoffset(tmp_path)
+
+
+# ---- range change ------------------------------------------------------------
+
+UP, DOWN, STOP = 100e-6, 2.1e-3, 4.1e-3
+
+
+def step_level(time, lag_up, lag_down):
+    """Demodulated level: 200 mV in lo, a dip to 0 recovering to 100 mV in hi, an overshoot back in lo."""
+    level = np.full_like(time, 0.2)
+    hi = (time >= UP) & (time < DOWN)
+    level[hi] = 0.1 - 0.1 * np.exp(-(time[hi] - UP) / lag_up)
+    back = time >= DOWN
+    level[back] = 0.2 + 0.1 * np.exp(-(time[back] - DOWN) / lag_down)
+    return level
+
+
+def expected_settling(lag, window=20e-6):
+    """Settling of a trailing window mean of a 100 mV exponential into 4 mV."""
+    return lag * np.log(25 * (lag / window) * (np.exp(window / lag) - 1))
+
+
+def write_rangestep(folder, lag_up, lag_down, rng_edges=((UP, 1.8), (DOWN, 0)), sign=1):
+    moments = [edge for edge, _ in rng_edges]
+    time = np.unique(np.concatenate([uneven_time(STOP, 60000), moments, np.add(moments, 1e-9)]))
+    carrier = 2 * np.sin(2 * np.pi * 50e3 * time) ** 2
+    rng = np.zeros_like(time)
+    for edge, after in rng_edges:
+        rng[time > edge] = after
+    vq = 0.88 + 0 * time
+    write(folder / "rangestep.txt", {"time": time, "v(out)": 0.9 + sign * step_level(time, lag_up, lag_down) * carrier,
+                                     "v(vcm)": 0.9 + 0 * time, "v(rng)": rng, "v(vq)": vq,
+                                     "v(xp)": vq - 0.02 + 0.05 * np.sin(2 * np.pi * 50e3 * time),
+                                     "v(xn)": vq - 0.02 - 0.05 * np.sin(2 * np.pi * 50e3 * time)})
+
+
+def uneven_time(stop, count, seed=5):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, count)
+    return np.concatenate([[0], np.cumsum(steps)]) * stop / np.sum(steps)
+
+
+@pytest.mark.parametrize("lag_up, lag_down", [(100e-6, 50e-6), (50e-6, 100e-6)])
+def test_rangestep_settling_in_both_orders(tmp_path, lag_up, lag_down):
+    write_rangestep(tmp_path, lag_up, lag_down)
+    found = benches.rangestep(tmp_path)
+    assert found["rng_settle_up_us"] == pytest.approx(1e6 * expected_settling(lag_up), rel=0.02)
+    assert found["rng_settle_down_us"] == pytest.approx(1e6 * expected_settling(lag_down), rel=0.02)
+    assert found["rng_settle_us"] == pytest.approx(1e6 * expected_settling(100e-6), rel=0.02)
+    assert found["rng_before_mv"] == pytest.approx(200, abs=0.5)
+    assert found["rng_final_up_mv"] == pytest.approx(100, abs=0.5)
+    assert found["rng_final_down_mv"] == pytest.approx(200, abs=0.5)
+    assert found["rng_extreme_up_mv"] == pytest.approx(100 - 100 * (lag_up / 20e-6) * (1 - np.exp(-20e-6 / lag_up)), abs=1)
+    assert found["rng_cm_up_mv"] == pytest.approx(-20, abs=1e-6)
+
+
+def test_rangestep_keeps_the_sign(tmp_path):
+    write_rangestep(tmp_path, 100e-6, 50e-6, sign=-1)
+    found = benches.rangestep(tmp_path)
+    assert found["rng_final_up_mv"] == pytest.approx(-100, abs=0.5)
+    assert found["rng_before_mv"] == pytest.approx(-200, abs=0.5)
+
+
+def test_rangestep_needs_both_range_changes(tmp_path):
+    write_rangestep(tmp_path, 100e-6, 50e-6, rng_edges=((UP, 1.8),))
+    with pytest.raises(MeasureError, match="RNG"):
+        benches.rangestep(tmp_path)
+
+
+def test_rangestep_fails_on_a_garbled_file(tmp_path):
+    write_rangestep(tmp_path, 100e-6, 50e-6)
+    lines = (tmp_path / "rangestep.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e-0", "x-0", 1)
+    (tmp_path / "rangestep.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        benches.rangestep(tmp_path)
 
 
 def test_command_line_fails_on_a_missing_run(tmp_path):

@@ -191,3 +191,26 @@ def test_settling_that_never_arrives_fails():
     time = np.linspace(0, 100e-6, 1001)
     with pytest.raises(MeasureError):
         figures.settling(time, 0.2 + 0 * time, 0.4, 0.004)
+
+
+def test_sliding_mean_of_a_carrier_on_a_ramp():
+    time = uneven_time(200e-6)
+    values = 0.2 + 1e3 * time + 0.4 * np.sin(2 * np.pi * 50e3 * time)
+    moments, level = figures.sliding_mean(time, values, 20e-6, 1e-6)
+    assert moments[0] == pytest.approx(20e-6)
+    assert moments[-1] == pytest.approx(200e-6)
+    assert np.allclose(level, 0.2 + 1e3 * (moments - 10e-6), atol=1e-5)
+
+
+def test_sliding_mean_needs_room_for_its_window():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        figures.sliding_mean(time, time, 20e-6, 1e-6)
+
+
+def test_edges_of_a_pulse():
+    time = np.array([0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6])
+    values = np.array([0, 0, 1.8, 1.8, 0, 0])
+    rising, falling = figures.edges(time, values, 0.9)
+    assert rising == pytest.approx([1.5e-6])
+    assert falling == pytest.approx([3.5e-6])
