@@ -8,7 +8,10 @@ RANGE  ?= lo
 SEED   ?= 7
 PYTHON ?= python3
 
+JOBS   ?= 2
+
 CONFIG := signoff/godquar.toml
+SIM    := sim/godquar_sim.toml
 KIT    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS  := godquar_core godquar_replica godquar_load godquar_amp godquar_bias
 
@@ -16,16 +19,22 @@ CELLS  := godquar_core godquar_replica godquar_load godquar_amp godquar_bias
 corner_tt := tt
 corner_ss := slow_cold
 corner_ff := fast_hot
+corner_slow_cold_high_vdd := slow_cold_high_vdd
+corner_fast_hot_low_vdd   := fast_hot_low_vdd
+corner_slow_cold_low_rc   := slow_cold_low_rc
+corner_fast_hot_high_rc   := fast_hot_high_rc
+corner_sf_cold_low_vdd    := sf_cold_low_vdd
+corner_fs_hot_high_vdd    := fs_hot_high_vdd
 range_lo  := 0
 range_hi  := 1
 
 .PHONY: sim mc test layout extract pex-sim model datasheet
 
+# The configuration of make sim holds no rows, so it fails only on a failed run.
 sim:
-	@test -n "$(corner_$(CORNER))" || { echo "make sim: CORNER is tt, ss or ff" >&2; exit 2; }
+	@test -n "$(corner_$(CORNER))" || { echo "make sim: CORNER is tt, ss, ff or a crossing corner of $(SIM)" >&2; exit 2; }
 	@test -n "$(range_$(RANGE))" || { echo "make sim: RANGE is lo or hi" >&2; exit 2; }
-	@echo "make sim: figures at one condition; rows are compared for information, and make test is the sign-off"
-	-signoff sim $(CONFIG) demod dcgrid bandwidth --corner $(corner_$(CORNER)) \
+	signoff sim $(SIM) demod dcgrid bandwidth --corner $(corner_$(CORNER)) -j $(JOBS) \
 	    --at vdd=$(VDD) --at temp=$(TEMP) --at hi=$(range_$(RANGE)) --out build/sim
 
 # One mismatch sample, outside signoff, which draws samples in twos or more.
