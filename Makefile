@@ -7,26 +7,26 @@ VDD    ?= 1.8
 RANGE  ?= lo
 SEED   ?= 7
 PYTHON ?= python3
-
 JOBS   ?= 2
 
-CONFIG := signoff/godquar.toml
-SIM    := sim/godquar_sim.toml
-KIT    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-CELLS  := godquar_core godquar_replica godquar_load godquar_amp godquar_bias
+CONFIG    := signoff/godquar.toml
+CROSSINGS := signoff/godquar_crossings.toml
+SIM       := sim/godquar_sim.toml
+KIT       := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+CELLS     := godquar_core godquar_replica godquar_load godquar_amp godquar_bias
 
 # ---- process corner to signoff corner ---------------------------------------
-corner_tt := tt
-corner_ss := slow_cold
-corner_ff := fast_hot
+corner_tt                 := tt
+corner_ss                 := slow_cold
+corner_ff                 := fast_hot
 corner_slow_cold_high_vdd := slow_cold_high_vdd
 corner_fast_hot_low_vdd   := fast_hot_low_vdd
 corner_slow_cold_low_rc   := slow_cold_low_rc
 corner_fast_hot_high_rc   := fast_hot_high_rc
 corner_sf_cold_low_vdd    := sf_cold_low_vdd
 corner_fs_hot_high_vdd    := fs_hot_high_vdd
-range_lo  := 0
-range_hi  := 1
+range_lo                  := 0
+range_hi                  := 1
 
 .PHONY: sim mc test layout extract pex-sim model datasheet
 
@@ -55,7 +55,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIG) $(CROSSINGS); do signoff run $$config || status=1; done; exit $$status
 
 layout extract pex-sim model datasheet:
 	@echo "make $@: not built yet; the core layout, its extraction, the model and the datasheet come later" >&2

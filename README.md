@@ -66,17 +66,39 @@ tt.
 | noise (stretch) | ≤ 150 nV/√Hz | 456 nV/√Hz, missed | tt only |
 | sfdr (stretch) | ≥ 50 dB | not built | open |
 
-The project adds four rows of its own, listed in the next table with the same run.
+The project adds rows of its own, listed in the next table with the same run. The
+trim floor is taken with zero input in lo and the input common mode 50 mV below VQ.
+The common-mode rows hold OUT with zero input within 4 mV, and the full-scale output
+within 20 mV of its nominal value, with the input common mode 50 mV either side of
+VQ. The range-change row uses X and Y AC-coupled through 1 nF and biased from VQ
+through 1 MΩ, with a lo-range full-scale carrier (X 0.1 V, Y 0.2 V) in both ranges.
+Its limit of 500 us is provisional.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
 | function_hi (demod in hi) | 130 to 270 mV | 199.6 mV | 148.3 mV (fast_hot) |
 | node_headroom_hi (lowest of A, B in hi demod) | ≥ 550 mV | 717 mV | 670 mV (slow_cold) |
 | trim_range_cold (trim current at hi grid corners, 0 C) | ≤ 4 uA | 1.04 uA | 1.04 uA (fast_hot) |
-| trim_floor (trim current, mean − 3σ) | ≥ 0.2 uA | 0.58 uA | tt only |
+| trim_floor (trim current, mean − 3σ) | ≥ 0.2 uA | 4e-13 uA, missed | tt only |
+| cm_zero_lo | ≤ 4 mV | 25.9 mV, missed | 51.6 mV (fast_hot) |
+| cm_zero_hi | ≤ 4 mV | 25.8 mV, missed | 49.6 mV (fast_hot) |
+| cm_fs_shift_lo | ≤ 20 mV | 366 mV, missed | 495 mV (slow_cold) |
+| cm_fs_shift_hi | ≤ 20 mV | 339 mV, missed | 493 mV (slow_cold) |
+| rng_settle (range change, to 4 mV) | ≤ 500 us | 377 us | 378 us (slow_cold) |
 
-The model, the core layout and its extraction, the datasheet, the crossing runs and the
-planted faults are not built yet. They stand in `signoff/pending` with their reasons,
+The run `signoff run signoff/godquar_crossings.toml` holds the same limits at six
+crossing corners (section 5). Its rows are met there except those in the next table.
+The stability rows read at least 56.5° (amplifier) and 48.8° (CMFB) at those corners.
+
+| Row | Worst (corner) | Other crossing corners |
+|---|---|---|
+| linearity_lo | 2.78 % (sf_cold_low_vdd) | 0.06 to 0.34 % |
+| linearity_hi | 2.89 % (sf_cold_low_vdd) | 0.17 to 0.69 % |
+| cm_zero_lo, cm_zero_hi | 54.6 mV (fast_hot_high_rc) | 7.6 mV and more |
+| cm_fs_shift_lo, cm_fs_shift_hi | 488 mV (sf_cold_low_vdd) | 116 mV and more |
+
+The model, the core layout and its extraction, the datasheet and the planted faults
+are not built yet. They stand in `signoff/pending` with their reasons,
 and the model rows are open there. The stretch noise row is missed. A hand estimate
 puts the PMOS load sources and the squaring devices alone near 290 nV/√Hz at this
 supply current, and the simulated breakdown by device has not been taken yet.
@@ -92,8 +114,12 @@ make sim CORNER=tt TEMP=27 VDD=1.8 RANGE=lo
 make test
 ```
 
-CORNER is tt, ss or ff (ss and ff carry the high and low passive corners), RANGE is lo
-or hi. `make mc SEED=7` runs one mismatch sample at tt and prints its offset and
+CORNER is tt, ss or ff (ss and ff carry the high and low passive corners) or one of
+the crossing corners of section 5, and RANGE is lo or hi. TEMP and VDD replace the
+corner's own temperature and supply. `make sim` reads `sim/godquar_sim.toml`, which
+holds the corners and no rows, so it prints the figures and exits non-zero only when
+a simulation or its measurement fails. It runs two simulations at a time (JOBS).
+`make mc SEED=7` runs one mismatch sample at tt and prints its offset and
 feedthrough. The targets `layout`, `extract`, `pex-sim`, `model` and `datasheet` are
 not built yet and stop with a message.
 
@@ -121,6 +147,21 @@ Python 3 with numpy, scipy, matplotlib and pytest (installed by `.ci/run` from
 figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
+Both sign-off configurations take their cells and testbenches from
+`signoff/godquar_channel.toml`. `signoff/godquar.toml` adds the locked corners and
+rows and the project's own rows. `signoff/godquar_crossings.toml` holds the same
+limits under the same row names at the crossing corners listed below, where the
+supply or the passives move against the transistors.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold_high_vdd | ss | 1.98 V | 0 C | high |
+| fast_hot_low_vdd | ff | 1.62 V | 70 C | low |
+| slow_cold_low_rc | ss | 1.62 V | 0 C | low |
+| fast_hot_high_rc | ff | 1.98 V | 70 C | high |
+| sf_cold_low_vdd | sf | 1.62 V | 0 C | typical |
+| fs_hot_high_vdd | fs | 1.98 V | 70 C | typical |
+
 ## 6. Files
 
 The project is laid out as follows.
@@ -131,5 +172,6 @@ The project is laid out as follows.
 | `bench/` | ngspice testbenches, one a group of figures, and their shared sources |
 | `measure/` | Python reduction of the testbench output, run as each bench's post script |
 | `tests/` | pytest tests of `measure/`, with own inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `sim/` | The row-free configuration of `make sim` |
 | `doc/` | Design review table and design notes |
