@@ -134,6 +134,9 @@ def rangestep(folder):
     if rising.size != 1 or falling.size != 1 or not rising[0] < falling[0]:
         raise MeasureError(f"RNG must rise once and then fall once; it rises {rising.size} and falls {falling.size} times")
     up, down = rising[0], falling[0]
+
+    # The demodulated output is the mean over the carrier period that ends at each
+    # moment, so a settling time includes up to one period of that window.
     window = 1 / CARRIER
     moments, level = figures.sliding_mean(time, _output(table), window, RANGESTEP_GRID)
     common_mode = 0.5 * (table["v(xp)"] + table["v(xn)"]) - table["v(vq)"]
