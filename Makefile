@@ -8,26 +8,44 @@ RANGE  ?= lo
 SEED   ?= 7
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
+JOBS   ?= 2
 
-CONFIG := signoff/godquar.toml
-KIT    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-CELLS  := godquar_core godquar_replica godquar_load godquar_amp godquar_bias
+CONFIG    := signoff/godquar.toml
+CROSSINGS := signoff/godquar_crossings.toml
+CORE      := signoff/godquar_core.toml
+SIM       := sim/godquar_sim.toml
+KIT       := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+CELLS     := godquar_core godquar_replica godquar_load godquar_amp godquar_bias
 
 # ---- process corner to signoff corner ---------------------------------------
-corner_tt := tt
-corner_ss := slow_cold
-corner_ff := fast_hot
-range_lo  := 0
-range_hi  := 1
+corner_tt                 := tt
+corner_ss                 := slow_cold
+corner_ff                 := fast_hot
+corner_slow_cold_high_vdd := slow_cold_high_vdd
+corner_fast_hot_low_vdd   := fast_hot_low_vdd
+corner_slow_cold_low_rc   := slow_cold_low_rc
+corner_fast_hot_high_rc   := fast_hot_high_rc
+corner_sf_cold_low_vdd    := sf_cold_low_vdd
+corner_fs_hot_high_vdd    := fs_hot_high_vdd
+range_lo                  := 0
+range_hi                  := 1
 
 .PHONY: sim mc test layout extract pex-sim model datasheet
 
+# The configuration of make sim holds no rows, so it fails only on a failed run.
+# make sim takes every block from its schematic, make pex-sim the core from its
+# extraction.
+CONDITION = --corner $(corner_$(CORNER)) -j $(JOBS) --at vdd=$(VDD) --at temp=$(TEMP) --at hi=$(range_$(RANGE))
+
+sim pex-sim:
+	@test -n "$(corner_$(CORNER))" || { echo "make $@: CORNER is tt, ss, ff or a crossing corner of $(SIM)" >&2; exit 2; }
+	@test -n "$(range_$(RANGE))" || { echo "make $@: RANGE is lo or hi" >&2; exit 2; }
+
 sim:
-	@test -n "$(corner_$(CORNER))" || { echo "make sim: CORNER is tt, ss or ff" >&2; exit 2; }
-	@test -n "$(range_$(RANGE))" || { echo "make sim: RANGE is lo or hi" >&2; exit 2; }
-	@echo "make sim: figures at one condition; rows are compared for information, and make test is the sign-off"
-	-signoff sim $(CONFIG) demod dcgrid bandwidth --corner $(corner_$(CORNER)) \
-	    --at vdd=$(VDD) --at temp=$(TEMP) --at hi=$(range_$(RANGE)) --out build/sim
+	signoff sim $(SIM) demod dcgrid bandwidth $(CONDITION) --schematic --out build/sim
+
+pex-sim: layout
+	signoff sim $(SIM) demod dcgrid bandwidth $(CONDITION) --out build/pex-sim
 
 # One mismatch sample, outside signoff, which draws samples in twos or more.
 mc:
@@ -43,11 +61,11 @@ mc:
 	cd build/mc/$(SEED) && ngspice -b sample.sp > run.log 2>&1
 	$(PYTHON) -m measure mismatch build/mc/$(SEED)
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; for config in $(CORE) $(CONFIG) $(CROSSINGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # ---- core layout -------------------------------------------------------------
 # The layout scripts need the klayout module, which PYTHON_EXE has.
@@ -59,6 +77,6 @@ layout:
 extract: layout
 	signoff extract signoff/godquar_core.toml godquar_core
 
-pex-sim model datasheet:
-	@echo "make $@: not built yet; the core layout, its extraction, the model and the datasheet come later" >&2
+model datasheet:
+	@echo "make $@: not built yet; the model and the datasheet come later" >&2
 	@exit 1

@@ -89,10 +89,17 @@ def phase_margin(frequency, loop_gain):
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     magnitude = np.abs(loop_gain)
+    if frequency.size < 2 or magnitude.shape != frequency.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a phase margin needs a rising frequency sweep and one loop gain a point")
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so there is no crossover")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    if abs(phase[0]) > 45:
+
+    # A dominant pole below the first point leaves up to 90 degrees of lag there,
+    # with the magnitude already falling. Positive feedback starts near +180 degrees,
+    # or near +90 degrees when its own pole lies below the sweep.
+    falling = magnitude[1] < magnitude[0]
+    if not (-45 <= phase[0] <= 45 or (-135 <= phase[0] < -45 and falling)):
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees: positive feedback or a reversed probe")
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
@@ -148,3 +155,37 @@ def settling(time, values, target, tolerance):
     if outside[-1] == values.size - 1:
         raise MeasureError(f"the waveform ends at {values[-1]:.4g}, outside {target:.4g} +- {tolerance:.3g}")
     return time[outside[-1] + 1]
+
+
+def _integral(time, values, moments):
+    """The integral of a piecewise-linear waveform from time[0] to each moment."""
+    cumulative = np.concatenate([[0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    index = np.clip(np.searchsorted(time, moments, side="right") - 1, 0, time.size - 2)
+    at = np.interp(moments, time, values)
+    return cumulative[index] + (moments - time[index]) * (values[index] + at) / 2
+
+
+def sliding_mean(time, values, window, step):
+    """Moments from time[0] + window to the end, every step, and the mean over the window ending at each."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("a waveform needs rising time and one value a time point")
+    if window <= 0 or step <= 0 or time[-1] - time[0] < window + step:
+        raise MeasureError(f"a {window:.3g} s sliding mean every {step:.3g} s does not fit in the run")
+    count = int(np.floor((time[-1] - time[0] - window) / step + 1e-6)) + 1
+    moments = np.minimum(time[0] + window + step * np.arange(count), time[-1])
+    level = (_integral(time, values, moments) - _integral(time, values, moments - window)) / window
+    return moments, level
+
+
+def edges(time, values, threshold):
+    """Interpolated times at which a waveform crosses threshold upwards and downwards."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise MeasureError("a waveform needs one value a time point")
+    above = values > threshold
+    crossings = np.nonzero(above[1:] != above[:-1])[0]
+    share = (threshold - values[crossings]) / (values[crossings + 1] - values[crossings])
+    moments = time[crossings] + share * (time[crossings + 1] - time[crossings])
+    upward = above[crossings + 1]
+    return moments[upward], moments[~upward]

@@ -111,8 +111,43 @@ def test_phase_margin_of_two_poles():
 
 def test_phase_margin_rejects_positive_feedback():
     frequency = np.logspace(1, 9, 81)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="positive feedback"):
         figures.phase_margin(frequency, -100 / (1 + 1j * frequency / 1e3))
+
+
+def exact_margin(dc_gain, first_pole, second_pole):
+    """Unity-gain frequency and phase margin of dc_gain/(1 + s/first_pole)/(1 + s/second_pole), poles in Hz."""
+    frequency = np.logspace(0, 9, 900001)
+    s = 1j * frequency
+    loop_gain = dc_gain / (1 + s / first_pole) / (1 + s / second_pole)
+    index = np.argmin(np.abs(np.abs(loop_gain) - 1))
+    return frequency[index], 180 + np.degrees(np.angle(loop_gain[index]))
+
+
+def test_phase_margin_with_the_dominant_pole_below_the_sweep():
+    frequency = np.logspace(2, 9, 141)
+    s = 1j * frequency
+    loop_gain = 1e5 / (1 + s / 10) / (1 + s / 2e6)
+    margin, crossing = figures.phase_margin(frequency, loop_gain)
+    expected_crossing, expected_margin = exact_margin(1e5, 10, 2e6)
+    assert np.degrees(np.angle(loop_gain[0])) < -80
+    assert crossing == pytest.approx(expected_crossing, rel=0.02)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+    assert 60 < margin < 70
+
+
+def test_phase_margin_rejects_positive_feedback_with_its_pole_below_the_sweep():
+    frequency = np.logspace(2, 9, 141)
+    s = 1j * frequency
+    with pytest.raises(MeasureError, match="positive feedback"):
+        figures.phase_margin(frequency, -1e5 / (1 + s / 10) / (1 + s / 2e6))
+
+
+def test_phase_margin_rejects_a_lag_with_rising_magnitude():
+    frequency = np.logspace(2, 9, 141)
+    s = 1j * frequency
+    with pytest.raises(MeasureError, match="positive feedback"):
+        figures.phase_margin(frequency, 1e3 * (1 + s / 1e4) * np.exp(-1j * np.pi / 2) / (1 + s / 1e5) ** 2)
 
 
 def test_phase_margin_needs_a_crossover():
@@ -156,3 +191,26 @@ def test_settling_that_never_arrives_fails():
     time = np.linspace(0, 100e-6, 1001)
     with pytest.raises(MeasureError):
         figures.settling(time, 0.2 + 0 * time, 0.4, 0.004)
+
+
+def test_sliding_mean_of_a_carrier_on_a_ramp():
+    time = uneven_time(200e-6)
+    values = 0.2 + 1e3 * time + 0.4 * np.sin(2 * np.pi * 50e3 * time)
+    moments, level = figures.sliding_mean(time, values, 20e-6, 1e-6)
+    assert moments[0] == pytest.approx(20e-6)
+    assert moments[-1] == pytest.approx(200e-6)
+    assert np.allclose(level, 0.2 + 1e3 * (moments - 10e-6), atol=1e-5)
+
+
+def test_sliding_mean_needs_room_for_its_window():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        figures.sliding_mean(time, time, 20e-6, 1e-6)
+
+
+def test_edges_of_a_pulse():
+    time = np.array([0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6])
+    values = np.array([0, 0, 1.8, 1.8, 0, 0])
+    rising, falling = figures.edges(time, values, 0.9)
+    assert rising == pytest.approx([1.5e-6])
+    assert falling == pytest.approx([3.5e-6])
