@@ -148,7 +148,7 @@ figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed
 SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
 Both sign-off configurations take their cells and testbenches from
-`signoff/godquar_channel.toml`. `signoff/godquar.toml` adds the locked corners and
+`bench/godquar_channel.toml`. `signoff/godquar.toml` adds the locked corners and
 rows and the project's own rows. `signoff/godquar_crossings.toml` holds the same
 limits under the same row names at the crossing corners listed below, where the
 supply or the passives move against the transistors.
