@@ -41,7 +41,7 @@ xmswfc    SFC    VDD    TFC    VSS    sky130_fd_pr__nfet_01v8     w=2   l=0.5  n
 * Each input device sits in its own p-well over deep n-well (at VDD),
 * with body tied to source. With body at VSS the feedback pair's gm
 * follows its common mode (VCM + (OUT-VCM)/4) and bends the transfer by
-* 1.4 mV at OUT. The well junctions are estimated below, not modelled.
+* 1.4 mV at OUT.
 * WL 100 um^2 for sigma(VT) 0.55 mV, W/L 4 for weak inversion
 xmina     D1     A      SLA    SLA    sky130_fd_pr__nfet_01v8_lvt w=20  l=5    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
 xminb     D2     B      SLB    SLB    sky130_fd_pr__nfet_01v8_lvt w=20  l=5    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
@@ -89,13 +89,16 @@ xrdiv2    DIV1   MID    VSS    sky130_fd_pr__res_high_po_0p69 l=106
 xrdiv3    MID    DIV3   VSS    sky130_fd_pr__res_high_po_0p69 l=106
 xrdiv4    DIV3   VCM    VSS    sky130_fd_pr__res_high_po_0p69 l=106
 
-* ---- estimated well junctions -----------------------------------------
-* Isolated p-well to deep n-well, about 300 um^2 of well a device
-cwella    SLA    VDD    60f
-cwellb    SLB    VDD    60f
-cwellha   SHA    VDD    60f
-cwellhb   SHB    VDD    60f
-cwellfm   SFM    VDD    60f
-cwellfc   SFC    VDD    60f
+* ---- well junctions ------------------------------------------------
+* Isolated p-well to deep n-well at VDD, 300 um^2 and 70 um a well. The
+* kit's pw2dn diode gives 63 to 141 fF over corners at 0.85 to 1.7 V of
+* reverse bias, but its series resistance falls as 1/area to 3 pOhm, and
+* operating points with it fail or break KCL. The largest value is used.
+cwella    SLA    VDD    140f
+cwellb    SLB    VDD    140f
+cwellha   SHA    VDD    140f
+cwellhb   SHB    VDD    140f
+cwellfm   SFM    VDD    140f
+cwellfc   SFC    VDD    140f
 
 .ends godquar_amp
