@@ -58,15 +58,17 @@ xrdegh    SHA    SHB    VSS    sky130_fd_pr__res_high_po_0p35 l=330
 xrdegf    SFM    SFC    VSS    sky130_fd_pr__res_high_po_0p35 l=330
 
 * ---- first-stage mirror ---------------------------------------------
-* 48/30 stacks, WL 1440 um^2 for sigma(VT) 0.29 mV, D1 at 0.80 V at ss
-xmpload1a D1     D1     D1S    VDD    sky130_fd_pr__pfet_01v8_lvt w=48  l=15   nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmpload1b D1S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=48  l=15   nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmpload2a D2     D1     D2S    VDD    sky130_fd_pr__pfet_01v8_lvt w=48  l=15   nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmpload2b D2S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=48  l=15   nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* 80/18 stacks, WL 1440 um^2 for sigma(VT) 0.29 mV. The low overdrive keeps
+* D1 at 0.85 V or more at sf, 1.62 V, 0 C, so the feedback device stays
+* saturated with OUT 500 mV above VCM.
+xmpload1a D1     D1     D1S    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
+xmpload1b D1S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
+xmpload2a D2     D1     D2S    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
+xmpload2b D2S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
 
 * ---- output stage ---------------------------------------------------
-* W 4 sets VSG equal to the mirror's at 7 uA, so D2 rests at D1
-xmpout    OUT    D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4   l=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* W 11.5 sets VSG equal to the mirror's at 7 uA, so D2 rests at D1
+xmpout    OUT    D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1   nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
 * Seven unit sinks give 7 uA into the 2 pF load
 xmnout1   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 xmnout2   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
@@ -77,11 +79,11 @@ xmnout6   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   n
 xmnout7   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * ---- compensation ---------------------------------------------------
-* Degeneration cuts the input Gm to about 5 uS, so Cc is only 0.16 pF.
-* The 610 kOhm nulling resistor puts a lead zero below the output pole.
-xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=650
-xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=650
-xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=9   l=9
+* The 330 kOhm nulling resistor puts a lead zero near 2 MHz. A larger
+* one lets it resonate with the D2 node near 3 MHz.
+xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=350
+xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=350
+xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 
 * ---- feedback divider -----------------------------------------------
 xrdiv1    FB     DIV1   VSS    sky130_fd_pr__res_high_po_0p69 l=106
