@@ -4,7 +4,8 @@
 * ============================================================================
 * OUT - VCM is fitted against the tap difference that the amplifier senses,
 * so the core's own curvature is left out. Only points within +-500 mV of VCM
-* enter the fit, and a fit over fewer than 20 of them prints nothing.
+* enter the fit, and a fit over fewer than 20 of them prints nothing. The
+* swing is printed as the largest excursion above and below VCM.
 .include ../cells/godquar.spice
 .include drive.spice
 
@@ -36,12 +37,12 @@ if count >= fewest
   let residual = inside*(output - output_mean - slope*(sensed - sensed_mean))
   let swing_lo_dev_mv = 1e3*vecmax(abs(residual))
   let swing_lo_gain = slope
-  let swing_lo_max_mv = 1e3*vecmax(output)
-  let swing_lo_min_mv = 1e3*vecmin(output)
+  let swing_lo_up_mv = 1e3*vecmax(output)
+  let swing_lo_down_mv = -1e3*vecmin(output)
   print swing_lo_dev_mv
   print swing_lo_gain
-  print swing_lo_max_mv
-  print swing_lo_min_mv
+  print swing_lo_up_mv
+  print swing_lo_down_mv
 else
   echo "swing: lo range fit has too few points"
 end
@@ -64,12 +65,12 @@ if count >= fewest
   let residual = inside*(output - output_mean - slope*(sensed - sensed_mean))
   let swing_hi_dev_mv = 1e3*vecmax(abs(residual))
   let swing_hi_gain = slope
-  let swing_hi_max_mv = 1e3*vecmax(output)
-  let swing_hi_min_mv = 1e3*vecmin(output)
+  let swing_hi_up_mv = 1e3*vecmax(output)
+  let swing_hi_down_mv = -1e3*vecmin(output)
   print swing_hi_dev_mv
   print swing_hi_gain
-  print swing_hi_max_mv
-  print swing_hi_min_mv
+  print swing_hi_up_mv
+  print swing_hi_down_mv
 else
   echo "swing: hi range fit has too few points"
 end
