@@ -41,7 +41,7 @@ xmswfc    SFC    VDD    TFC    VSS    sky130_fd_pr__nfet_01v8     w=2   l=0.5  n
 * Each input device sits in its own p-well over deep n-well (at VDD),
 * with body tied to source. With body at VSS the feedback pair's gm
 * follows its common mode (VCM + (OUT-VCM)/4) and bends the transfer by
-* 1.4 mV at OUT. The well junctions are estimated below, not modelled.
+* 1.4 mV at OUT.
 * WL 100 um^2 for sigma(VT) 0.55 mV, W/L 4 for weak inversion
 xmina     D1     A      SLA    SLA    sky130_fd_pr__nfet_01v8_lvt w=20  l=5    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
 xminb     D2     B      SLB    SLB    sky130_fd_pr__nfet_01v8_lvt w=20  l=5    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
@@ -58,15 +58,17 @@ xrdegh    SHA    SHB    VSS    sky130_fd_pr__res_high_po_0p35 l=330
 xrdegf    SFM    SFC    VSS    sky130_fd_pr__res_high_po_0p35 l=330
 
 * ---- first-stage mirror ---------------------------------------------
-* 48/30 stacks, WL 1440 um^2 for sigma(VT) 0.29 mV, D1 at 0.80 V at ss
-xmpload1a D1     D1     D1S    VDD    sky130_fd_pr__pfet_01v8_lvt w=48  l=15   nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmpload1b D1S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=48  l=15   nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmpload2a D2     D1     D2S    VDD    sky130_fd_pr__pfet_01v8_lvt w=48  l=15   nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmpload2b D2S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=48  l=15   nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* 80/18 stacks, WL 1440 um^2 for sigma(VT) 0.29 mV. The low overdrive keeps
+* D1 at 0.85 V or more at sf, 1.62 V, 0 C, so the feedback device stays
+* saturated with OUT 500 mV above VCM.
+xmpload1a D1     D1     D1S    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
+xmpload1b D1S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
+xmpload2a D2     D1     D2S    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
+xmpload2b D2S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
 
 * ---- output stage ---------------------------------------------------
-* W 4 sets VSG equal to the mirror's at 7 uA, so D2 rests at D1
-xmpout    OUT    D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4   l=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* W 11.5 sets VSG equal to the mirror's at 7 uA, so D2 rests at D1
+xmpout    OUT    D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1   nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
 * Seven unit sinks give 7 uA into the 2 pF load
 xmnout1   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 xmnout2   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
@@ -77,11 +79,11 @@ xmnout6   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   n
 xmnout7   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * ---- compensation ---------------------------------------------------
-* Degeneration cuts the input Gm to about 5 uS, so Cc is only 0.16 pF.
-* The 610 kOhm nulling resistor puts a lead zero below the output pole.
-xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=650
-xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=650
-xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=9   l=9
+* The 330 kOhm nulling resistor puts a lead zero near 2 MHz. A larger
+* one lets it resonate with the D2 node near 3 MHz.
+xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=350
+xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=350
+xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 
 * ---- feedback divider -----------------------------------------------
 xrdiv1    FB     DIV1   VSS    sky130_fd_pr__res_high_po_0p69 l=106
@@ -89,13 +91,16 @@ xrdiv2    DIV1   MID    VSS    sky130_fd_pr__res_high_po_0p69 l=106
 xrdiv3    MID    DIV3   VSS    sky130_fd_pr__res_high_po_0p69 l=106
 xrdiv4    DIV3   VCM    VSS    sky130_fd_pr__res_high_po_0p69 l=106
 
-* ---- estimated well junctions -----------------------------------------
-* Isolated p-well to deep n-well, about 300 um^2 of well a device
-cwella    SLA    VDD    60f
-cwellb    SLB    VDD    60f
-cwellha   SHA    VDD    60f
-cwellhb   SHB    VDD    60f
-cwellfm   SFM    VDD    60f
-cwellfc   SFC    VDD    60f
+* ---- well junctions ------------------------------------------------
+* Isolated p-well to deep n-well at VDD, 300 um^2 and 70 um a well. The
+* kit's pw2dn diode gives 63 to 141 fF over corners at 0.85 to 1.7 V of
+* reverse bias, but its series resistance falls as 1/area to 3 pOhm, and
+* operating points with it fail or break KCL. The largest value is used.
+cwella    SLA    VDD    140f
+cwellb    SLB    VDD    140f
+cwellha   SHA    VDD    140f
+cwellhb   SHB    VDD    140f
+cwellfm   SFM    VDD    140f
+cwellfc   SFC    VDD    140f
 
 .ends godquar_amp
