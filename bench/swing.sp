@@ -2,10 +2,10 @@
 * ============================================================================
 * swing.sp   amplifier transfer beyond full scale in both ranges
 * ============================================================================
-* OUT - VCM is fitted against the tap difference that the amplifier senses,
-* so the core's own curvature is left out. Only points within +-500 mV of VCM
-* enter the fit, and a fit over fewer than 20 of them prints nothing. The
-* swing is printed as the largest excursion above and below VCM.
+* X is swept to 2.5 times full scale at Y = +full scale, so OUT passes
+* +-500 mV about VCM at every corner. OUT - VCM is later fitted against the
+* tap difference that the amplifier senses, which leaves the core's own
+* curvature out of the figure.
 .include ../cells/godquar.spice
 .include drive.spice
 
@@ -16,63 +16,23 @@ iref     0      iref   1u
 xdut     vdd 0 xp xn yp yn vq rng iref vcm out   godquar
 
 .control
-let window = 0.5
-let fewest = 20
+set wr_vecnames
+set wr_singlescale
 
-* ---- lo range --------------------------------------------------------------
+* ---- lo range, sensing A and B ---------------------------------------------
 alterparam hi=0
 reset
 save v(out) v(vcm) v(xdut.a) v(xdut.b)
 dc vx -0.25 0.25 0.005
 let sensed = 2*(v(xdut.b) - v(xdut.a))
-let output = v(out) - v(vcm)
-let inside = abs(output) le window
-let count = mean(inside)*length(inside)
-if count >= fewest
-  let sensed_mean = mean(inside*sensed)/mean(inside)
-  let output_mean = mean(inside*output)/mean(inside)
-  let covariance = mean(inside*(sensed - sensed_mean)*(output - output_mean))
-  let variance = mean(inside*(sensed - sensed_mean)^2)
-  let slope = covariance/variance
-  let residual = inside*(output - output_mean - slope*(sensed - sensed_mean))
-  let swing_lo_dev_mv = 1e3*vecmax(abs(residual))
-  let swing_lo_gain = slope
-  let swing_lo_up_mv = 1e3*vecmax(output)
-  let swing_lo_down_mv = -1e3*vecmin(output)
-  print swing_lo_dev_mv
-  print swing_lo_gain
-  print swing_lo_up_mv
-  print swing_lo_down_mv
-else
-  echo "swing: lo range fit has too few points"
-end
+wrdata swing_lo.txt v(out) v(vcm) sensed
 
-* ---- hi range --------------------------------------------------------------
+* ---- hi range, sensing HA and HB -------------------------------------------
 alterparam hi=1
 reset
 save v(out) v(vcm) v(xdut.ha) v(xdut.hb)
 dc vx -0.5 0.5 0.01
 let sensed = 2*(v(xdut.hb) - v(xdut.ha))
-let output = v(out) - v(vcm)
-let inside = abs(output) le window
-let count = mean(inside)*length(inside)
-if count >= fewest
-  let sensed_mean = mean(inside*sensed)/mean(inside)
-  let output_mean = mean(inside*output)/mean(inside)
-  let covariance = mean(inside*(sensed - sensed_mean)*(output - output_mean))
-  let variance = mean(inside*(sensed - sensed_mean)^2)
-  let slope = covariance/variance
-  let residual = inside*(output - output_mean - slope*(sensed - sensed_mean))
-  let swing_hi_dev_mv = 1e3*vecmax(abs(residual))
-  let swing_hi_gain = slope
-  let swing_hi_up_mv = 1e3*vecmax(output)
-  let swing_hi_down_mv = -1e3*vecmin(output)
-  print swing_hi_dev_mv
-  print swing_hi_gain
-  print swing_hi_up_mv
-  print swing_hi_down_mv
-else
-  echo "swing: hi range fit has too few points"
-end
+wrdata swing_hi.txt v(out) v(vcm) sensed
 .endc
 .end

@@ -22,6 +22,7 @@ RANGESTEP_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
 RANGESTEP_GRID = 1e-6
 RANGESTEP_HOLD = 200e-6
 CM_OFFSETS = {"below": -0.05, "nominal": 0.0, "above": 0.05}
+SWING_WINDOW = 0.5
 
 
 def _output(table):
@@ -157,5 +158,23 @@ def rangestep(folder):
     return found
 
 
+def swing(folder):
+    """The amplifier's own transfer: OUT - VCM against twice the tap difference it senses."""
+    found = {}
+    for name in FULL_SCALE_X:
+        table = read(Path(folder) / f"swing_{name}.txt", ["v(out)", "v(vcm)", "sensed"])
+        output = _output(table)
+        deviation, gain = figures.straight_line_deviation(table["sensed"], output, SWING_WINDOW)
+        found[f"swing_{name}_dev_mv"] = 1e3 * deviation
+        found[f"swing_{name}_gain"] = gain
+        found[f"swing_{name}_up_mv"] = 1e3 * np.max(output)
+        found[f"swing_{name}_down_mv"] = -1e3 * np.min(output)
+    for figure in ("dev", "up", "down"):
+        pick = max if figure == "dev" else min
+        found[f"swing_{figure}_mv"] = pick(found[f"swing_lo_{figure}_mv"], found[f"swing_hi_{figure}_mv"])
+    return found
+
+
 BENCHES = {"dcgrid": dcgrid, "bandwidth": bandwidth, "demod": demod, "mismatch": mismatch,
-           "startup": startup, "stability": stability, "cmoffset": cmoffset, "rangestep": rangestep}
+           "startup": startup, "stability": stability, "cmoffset": cmoffset, "rangestep": rangestep,
+           "swing": swing}

@@ -40,6 +40,22 @@ def line_offset(x, out):
     return -intercept / slope
 
 
+def straight_line_deviation(x, y, window, fewest=20):
+    """Largest deviation of y from its straight-line fit on x, over the points with |y| <= window.
+
+    Returns (deviation, slope). Fewer than fewest points inside the window raise
+    MeasureError, so a sweep that never reaches the window cannot pass.
+    """
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.shape != y.shape:
+        raise MeasureError("a straight-line fit needs x and y of one length")
+    inside = np.abs(y) <= window
+    if np.count_nonzero(inside) < fewest or np.ptp(x[inside]) == 0:
+        raise MeasureError(f"only {np.count_nonzero(inside)} points lie within +-{window:.3g}, at least {fewest} needed")
+    slope, intercept = np.polyfit(x[inside], y[inside], 1)
+    return np.max(np.abs(y[inside] - slope * x[inside] - intercept)), slope
+
+
 # ---- frequency response ----------------------------------------------------
 
 def bandwidth(frequency, response):

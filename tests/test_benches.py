@@ -264,3 +264,29 @@ def test_command_line_fails_on_a_missing_run(tmp_path):
     assert done.returncode == 1
     assert "no such file" in done.stderr
     assert done.stdout == ""
+
+
+def write_swing(folder, name, gain, top, bottom):
+    sensed = np.linspace(-0.45, 0.45, 91) * 2
+    output = np.clip(gain * sensed / 2, -bottom, top)
+    write(folder / f"swing_{name}.txt", {"v-sweep": sensed, "v(out)": 0.9 + output, "v(vcm)": 0.9 + 0 * sensed,
+                                         "sensed": sensed})
+
+
+@pytest.mark.parametrize("lo_top, hi_top", [(0.66, 0.62), (0.62, 0.66)])
+def test_swing_takes_the_smaller_excursion(tmp_path, lo_top, hi_top):
+    write_swing(tmp_path, "lo", 2, lo_top, 0.8)
+    write_swing(tmp_path, "hi", 2, hi_top, 0.8)
+    found = benches.swing(tmp_path)
+    assert found["swing_up_mv"] == pytest.approx(620)
+    assert found["swing_down_mv"] == pytest.approx(800)
+    assert found["swing_lo_gain"] == pytest.approx(1)
+    assert found["swing_dev_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_swing_that_stops_short_of_the_window_fails(tmp_path):
+    write_swing(tmp_path, "lo", 2, 0.66, 0.8)
+    write(tmp_path / "swing_hi.txt", {"v-sweep": np.zeros(5), "v(out)": 1.5 + np.zeros(5),
+                                      "v(vcm)": 0.9 + np.zeros(5), "sensed": np.linspace(0.6, 0.7, 5)})
+    with pytest.raises(MeasureError):
+        benches.swing(tmp_path)

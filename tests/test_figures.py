@@ -214,3 +214,28 @@ def test_edges_of_a_pulse():
     rising, falling = figures.edges(time, values, 0.9)
     assert rising == pytest.approx([1.5e-6])
     assert falling == pytest.approx([3.5e-6])
+
+
+# ---- straight-line deviation -------------------------------------------------
+
+def test_straight_line_deviation_sees_a_bend_inside_the_window():
+    x = np.linspace(-0.5, 0.5, 1001)
+    y = 2 * x + 0.1 * x**2
+    deviation, slope = figures.straight_line_deviation(x, y, 0.5)
+    # A parabola a*x^2 over -h..h leaves 2/3*a*h^2 at the ends of its best line.
+    assert deviation == pytest.approx(2 / 3 * 0.1 * 0.25**2, rel=0.05)
+    assert slope == pytest.approx(2, rel=1e-3)
+
+
+def test_straight_line_deviation_ignores_clipping_outside_the_window():
+    x = np.linspace(-0.5, 0.5, 101)
+    y = np.clip(2 * x, -0.7, 0.7)
+    deviation, slope = figures.straight_line_deviation(x, y, 0.5)
+    assert deviation == pytest.approx(0, abs=1e-12)
+    assert slope == pytest.approx(2)
+
+
+def test_straight_line_deviation_needs_points_in_the_window():
+    x = np.linspace(-0.5, 0.5, 101)
+    with pytest.raises(MeasureError):
+        figures.straight_line_deviation(x, 10 * x + 1, 0.5)
