@@ -79,10 +79,10 @@ xmnout6   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   n
 xmnout7   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * ---- compensation ---------------------------------------------------
-* The 330 kOhm nulling resistor puts a lead zero near 2 MHz. A larger
-* one lets it resonate with the D2 node near 3 MHz.
-xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=350
-xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=350
+* The 370 kOhm nulling resistor puts a lead zero near 2 MHz. Above about
+* 400 kOhm it resonates with the D2 node near 3 MHz.
+xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=390
+xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=390
 xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 
 * ---- feedback divider -----------------------------------------------

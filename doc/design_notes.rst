@@ -170,3 +170,62 @@ A small lvt pfet from CMO to ground, gated by the centre tap, now pulls CMO to o
 threshold above the collapsed nodes at power-up. It is off in operation, where CMO
 sits below the centre tap or at most 0.1 V above it. Settling is 56 to 66 us over the
 three corners and at ss, 1.62 V, 0 C with low passives.
+
+15. Stability sweep start
+-------------------------
+
+At ff, 1.98 V, 70 C with high passives, the loop gain of the CMFB was already at −47°
+at 100 Hz, where the sweep started, and the margin measurement refused a valid loop
+as if its feedback were positive. The sweep now starts at 0.1 Hz, where the phase is
+−0.1°, and the measurement accepts a start phase between −45° and −135° when the
+magnitude already falls there. A start near +90° or ±180° is still refused.
+
+16. Amplifier swing at 1.62 V
+-----------------------------
+
+At sf, 1.62 V, 0 C the largest-product grid points asked the amplifier for 463 mV
+above VCM, and linearity_lo read 2.78 % (dcgrid). The feedback-pair device had 48 mV
+of drain-source voltage against a saturation voltage of 65 mV, because its gate
+follows MID while its drain sits one mirror VSG below VDD, and the output pfet was at
+the edge of saturation. The mirror halves went from 48/15 to 80/9 at the same area,
+which raises D1 to at least 0.85 V, and the output pfet from 4/1 to 11.5/1, which
+keeps D2 at D1. At that point the two devices now have 81 mV and 97 mV of margin, and
+linearity_lo reads 0.28 %. The larger mirror gm widens the offset σ by about 7 %.
+
+With the larger output pfet the old 610 kΩ and 0.16 pF network left 5° to 19° of
+margin, because the nulling resistor resonated with D2 near 3 MHz. It is now
+370 kΩ with 0.24 pF. A smaller resistor trades margin for bandwidth: 330 kΩ gave
+56.0° of amplifier margin at ss, 1.62 V, 0 C with low passives and 431 kHz at
+ff, 1.98 V, 70 C with high passives, and 370 kΩ gives 57.7° and 420 kHz there.
+
+17. Well diode model
+--------------------
+
+The amplifier's isolated p-wells were to be modelled with the kit's
+sky130_fd_pr__model__parasitic__diode_pw2dn. Its series resistance scales to a few
+picoohms at 300 um² of well, and the operating point of a plain test deck with one
+such diode behind 100 kΩ stops with a singular matrix at the diode's node and does
+not converge. At an area of 30 it converges but breaks KCL by 0.22 uA. The wells are
+therefore capacitors at that diode's largest value over the corners, 140 fF at
+300 um² and 70 um of perimeter, and the diode's own DC path (reverse leakage of
+femtoamperes) is left out.
+
+18. Start-up output excursion
+-----------------------------
+
+During the 10 us supply ramp OUT follows VDD, because NBIAS of the amplifier charges
+about 70 pF of sink gates at 1 uA and reaches 0.5 V only 17 to 21 us after the
+start. A and B then fall to ground until the load sources and trims come up, and
+when they recover the difference overshoots. A start-up kick on NBIAS halved the
+first excursion but raised the second and drove the tail nodes to unphysical
+voltages, so it was removed. The excursion is stated in the README.
+
+19. Layout of the core
+----------------------
+
+In the first layout the drain of triode device 9 rose on metal 1 0.09 um from the
+source drop of squaring device 6, and LVS found S1, S2 and S3 shorted. The triode row
+was moved so that each triode drain rises under the middle of a squaring device.
+With A and B on neighbouring tracks, the extraction gave 34 fF and 37.7 fF, because
+B ran over the S1 track. Both now run between VSS shields on metal 2 and read 38.4 fF
+and 39.5 fF, with 0.3 fF between them.
