@@ -30,7 +30,7 @@ corner_fs_hot_high_vdd    := fs_hot_high_vdd
 range_lo                  := 0
 range_hi                  := 1
 
-.PHONY: sim mc test layout extract pex-sim model datasheet
+.PHONY: sim mc test layout extract pex-sim corners model datasheet
 
 # The configuration of make sim holds no rows, so it fails only on a failed run.
 # make sim takes every block from its schematic, make pex-sim the core from its
@@ -66,6 +66,11 @@ test: layout
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	status=0; for config in $(CORE) $(CONFIG) $(CROSSINGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# Corner tables of the last make test, for doc/corners.rst.
+corners:
+	$(PYTHON) doc/corner_table.py build/signoff/godquar/spec "signoff run $(CONFIG)" \
+	    build/signoff/godquar_crossings/spec "signoff run $(CROSSINGS)" > doc/corners.rst
 
 # ---- core layout -------------------------------------------------------------
 # The layout scripts need the klayout module, which PYTHON_EXE has.
