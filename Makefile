@@ -30,21 +30,21 @@ corner_fs_hot_high_vdd    := fs_hot_high_vdd
 range_lo                  := 0
 range_hi                  := 1
 
-.PHONY: sim mc test layout extract pex-sim corners model datasheet
+.PHONY: condition sim mc test layout extract pex-sim corners model datasheet
 
 # The configuration of make sim holds no rows, so it fails only on a failed run.
 # make sim takes every block from its schematic, make pex-sim the core from its
 # extraction.
 CONDITION = --corner $(corner_$(CORNER)) -j $(JOBS) --at vdd=$(VDD) --at temp=$(TEMP) --at hi=$(range_$(RANGE))
 
-sim pex-sim:
-	@test -n "$(corner_$(CORNER))" || { echo "make $@: CORNER is tt, ss, ff or a crossing corner of $(SIM)" >&2; exit 2; }
-	@test -n "$(range_$(RANGE))" || { echo "make $@: RANGE is lo or hi" >&2; exit 2; }
+condition:
+	@test -n "$(corner_$(CORNER))" || { echo "make: CORNER is tt, ss, ff or a crossing corner of $(SIM)" >&2; exit 2; }
+	@test -n "$(range_$(RANGE))" || { echo "make: RANGE is lo or hi" >&2; exit 2; }
 
-sim:
+sim: condition
 	signoff sim $(SIM) demod dcgrid bandwidth $(CONDITION) --schematic --out build/sim
 
-pex-sim: layout
+pex-sim: condition layout
 	signoff sim $(SIM) demod dcgrid bandwidth $(CONDITION) --out build/pex-sim
 
 # One mismatch sample, outside signoff, which draws samples in twos or more.

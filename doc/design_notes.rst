@@ -135,7 +135,10 @@ sources then lost current above about 1.09 V at ss, 1.62 V, 0 C, while the hi-ra
 grid corners take a node to 1.13 V, and linearity_hi read 7.7 % at slow_cold (dcgrid).
 The drop was cut to 0.16 V (17 kΩ) and the stacks widened to 500/31.4, so a source
 keeps its current within 0.2 % up to 1.17 V there (a drain sweep of one source at
-slow_cold). This leaves a gm of about 43 uS, 8 mV at X for 1 mV of threshold.
+slow_cold). By hand, 1/(R + 1/gm) leaves a gm of about 43 uS, 8 mV at X for 1 mV of
+threshold. The offset row reads −7.3 to +8.2 mV at mean ± 3σ and the noise row
+397 nV/√Hz (`signoff run signoff/godquar.toml`), where the trims and the amplifier
+mirror now share the offset with the sources.
 
 12. Trim centring
 -----------------
@@ -158,8 +161,9 @@ Even with the centring path filtered out, the lvt sources cost about 8° of CMFB
 margin against the pfet_01v8 ones (47.6° against 54.6° at tt, with a 1 nF filter
 in a scratch netlist). The trims were reduced from 57/7 to 20/10, which quarters
 their gate capacitance and moves the pole at CMO above 4 MHz, and the zero resistor
-was raised from 22 to 30 squares. The margin is then 57.1° at tt and 54.9° at
-fast_hot (stability).
+was raised from 22 to 30 squares. The margin is then 56.2° at tt, 57.2° at
+slow_cold and 51.9° at fast_hot, and at least 51.9° at the crossings (stability, in
+`signoff run` of both configurations).
 
 14. Start-up with trim centring
 -------------------------------
@@ -168,8 +172,8 @@ At slow_cold the trim-centring path made start-up wait for the CMFB amplifier to
 slew CMO across the 51 pF from VDD to 0.42 V, and settling took 91.5 us (startup).
 A small lvt pfet from CMO to ground, gated by the centre tap, now pulls CMO to one
 threshold above the collapsed nodes at power-up. It is off in operation, where CMO
-sits below the centre tap or at most 0.1 V above it. Settling is 56 to 66 us over the
-three corners and at ss, 1.62 V, 0 C with low passives.
+sits below the centre tap or at most 0.1 V above it. Settling is 57 to 68 us at the
+locked corners and at most 70.2 us at the crossings (startup).
 
 15. Stability sweep start
 -------------------------
