@@ -8,7 +8,7 @@ RANGE  ?= lo
 SEED   ?= 7
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
-JOBS   ?= 2
+JOBS   ?= $(shell nproc)
 
 CONFIG    := signoff/godquar.toml
 CROSSINGS := signoff/godquar_crossings.toml
