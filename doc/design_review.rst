@@ -158,7 +158,12 @@ layout and the other blocks as schematic.
        linearity error, a jump of 11 mV at the two largest-product points with OUT
        at 1.387 V. The channel gain spreads from −25 % to +24 % over the corners.
      - Serious
-     - AMP_RESULT_10
+     - The feedback-pair device of the amplifier left saturation there. The mirror
+       and output devices were resized (80/18 and 11.5/1) and the amplifier
+       recompensated, and linearity at that corner reads 0.16 % (lo) and 0.72 %
+       (hi). The amplifier carries more than ±645 mV at 1.62 V at every corner
+       and crossing. The gain spread (147.9 to 251.4 mV) follows K·R_L and is
+       stated in the README.
      - dcgrid (linearity_lo, linearity_hi) at the six crossing corners, swing
        (swing rows) at 1.62 V at every corner and crossing
    * - 11

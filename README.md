@@ -123,7 +123,8 @@ CORNER is tt, ss or ff (ss and ff carry the high and low passive corners) or one
 the crossing corners of section 6, and RANGE is lo or hi. TEMP and VDD replace the
 corner's own temperature and supply. `make sim` reads `sim/godquar_sim.toml`, which
 holds the corners and no rows, so it prints the figures and exits non-zero only when
-a simulation or its measurement fails. It runs one simulation a core at a time (JOBS).
+a simulation or its measurement fails. It runs as many simulations at once as the
+machine has cores (JOBS).
 
 `make layout` draws the core into `build/gds/godquar_core.gds` and renders its
 picture, `make extract` runs the LVS match and writes the extracted netlist, and
