@@ -148,6 +148,10 @@ The ports of the top cell `godquar` (`cells/godquar.spice`) are listed below.
 | VCM | input | Output mid-scale reference from the ADC, 0.85 to 0.925 V. It returns the feedback divider current through 200 kΩ from OUT |
 | OUT | output | VCM + G·(XP − XN)·(YP − YN), G = 20 /V (lo) or 10 /V (hi) at tt, ±400 mV full scale, measured against the VCM pin |
 
+The output resistance of VQ was taken at tt, slow_cold and fast_hot from the shift of
+VQ under 0.1 uA injected into it, in a scratch operating-point testbench with every
+block from its schematic. The VCM window is explained in section 5.3.
+
 ## 5. Operation
 
 ### 5.1 Gain, supply and noise
