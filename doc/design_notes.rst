@@ -4,12 +4,13 @@ Godquar design notes
 Each entry records a failure met during design, its cause and its fix. Every figure
 is from a run of `signoff sim signoff/godquar.toml BENCH --corner C` (or
 `signoff run` for the mismatch rows and the crossings) with the testbench and corner
-named beside it. In notes 1 to 10 every block is simulated from its schematic. From
-note 11 on, the figures before the drawn core existed (notes 11 to 14) are from the
-schematic too, and the others are from runs with the core extracted from its layout
-and the other blocks from their schematics. Figures of single devices or blocks
-alone, and of variants named as scratch netlists, come from testbenches that are not
-part of the project.
+named beside it. In notes 1 to 10, and for the failures met in notes 11 to 14,
+every block is simulated from its schematic. The final figures that notes 11 to 18
+quote come from `signoff run` of signoff/godquar.toml and
+signoff/godquar_crossings.toml, with the core extracted from its layout and the
+other blocks from their schematics. Figures of single devices or blocks alone, and
+of variants named as scratch netlists, come from testbenches that are not part of
+the project.
 
 1. Core output sign
 -------------------
