@@ -4,7 +4,7 @@ Godquar design notes
 Each entry records a failure met during design, its cause and its fix. Every figure
 is from a run of `signoff sim signoff/godquar.toml BENCH --corner C` (or
 `signoff run` for the mismatch rows and the crossings) with the testbench and corner
-named beside it. In notes 1 to 10, and for the failures met in notes 11 to 14,
+named beside it. In notes 1 to 10, and for the failures met in notes 11 to 19,
 every block is simulated from its schematic. The final figures that notes 11 to 18
 quote come from `signoff run` of signoff/godquar.toml and
 signoff/godquar_crossings.toml, with the core extracted from its layout and the
@@ -199,7 +199,8 @@ follows MID while its drain sits one mirror VSG below VDD, and the output pfet w
 the edge of saturation. The mirror halves went from 48/15 to 80/9 at the same area,
 which raises D1 to at least 0.85 V, and the output pfet from 4/1 to 11.5/1, which
 keeps D2 at D1. At that point the two devices now have 81 mV and 97 mV of margin, and
-linearity_lo reads 0.28 %. The larger mirror gm widens the offset σ by about 7 %.
+linearity reads 0.16 % (lo) and 0.72 % (hi) at sf_cold_low_vdd in the crossings run.
+The larger mirror gm widens the offset σ by about 7 %.
 
 With the larger output pfet the old 610 kΩ and 0.16 pF network left 5° to 19° of
 margin, because the nulling resistor resonated with D2 near 3 MHz. It is now
