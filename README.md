@@ -154,6 +154,10 @@ block from its schematic. The VCM window is explained in section 5.3.
 
 ## 5. Operation
 
+The figures of this section come from the two channel runs of section 2, with the
+core extracted and the other blocks as schematic, except where a scratch testbench
+is named.
+
 ### 5.1 Gain, supply and noise
 
 The conversion gain follows K·R_L, the product of the squaring devices' µ·C_ox and
@@ -171,10 +175,13 @@ The channel draws 45.8 uA from VDD at tt, and IREF adds 1 uA from the reference,
 
 X and Y must sit within ±50 mV of VQ. The recommended network AC-couples each of XP,
 XN, YP and YN through 1 nF and biases it from VQ through 1 MΩ. VQ steps by about
-34 mV when RNG changes, and the inputs follow it with a 1 ms time constant. The load
-keeps the channel working while they do, and the demodulated output settles within
-4 mV (1 % of full scale) 18 to 19 us after either range change, measured on a 20 us
-running average at every locked and crossing corner (rangestep). Without an input
+34 mV when RNG changes (0.864 V in lo, 0.897 V in hi at tt, from a scratch
+operating-point testbench with every block from its schematic), and the inputs
+follow it with a 1 ms time constant. The load keeps the channel working while they
+do. The demodulated output, taken as a running average over one 20 us carrier
+period, settles within 4 mV (1 % of full scale) 18 to 19 us after either range
+change at every locked and crossing corner (rangestep). Most of that time is the
+averaging window itself, so the channel settles in a few microseconds. Without an input
 signal, the common mode alone moves the zero-input output by less than 0.5 mV.
 
 ### 5.3 VCM
