@@ -181,7 +181,7 @@ follow it with a 1 ms time constant. The load keeps the channel working while th
 do. The demodulated output, taken as a running average over one 20 us carrier
 period, settles within 4 mV (1 % of full scale) 18 to 19 us after either range
 change at every locked and crossing corner (rangestep). Most of that time is the
-averaging window itself, so the channel settles in a few microseconds. Without an input
+averaging window itself. The settling of OUT alone was not measured. Without an input
 signal, the common mode alone moves the zero-input output by less than 0.5 mV.
 
 ### 5.3 VCM
