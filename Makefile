@@ -15,6 +15,7 @@ CROSSINGS := signoff/godquar_crossings.toml
 CORE      := signoff/godquar_core.toml
 SIM       := sim/godquar_sim.toml
 KIT       := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+OSDI      := build/model/godquar.osdi
 CELLS     := godquar_core godquar_replica godquar_load godquar_amp godquar_bias
 
 # ---- process corner to signoff corner ---------------------------------------
@@ -41,10 +42,10 @@ condition:
 	@test -n "$(corner_$(CORNER))" || { echo "make: CORNER is tt, ss, ff or a crossing corner of $(SIM)" >&2; exit 2; }
 	@test -n "$(range_$(RANGE))" || { echo "make: RANGE is lo or hi" >&2; exit 2; }
 
-sim: condition
+sim: condition $(OSDI)
 	signoff sim $(SIM) demod dcgrid bandwidth $(CONDITION) --schematic --out build/sim
 
-pex-sim: condition layout
+pex-sim: condition layout $(OSDI)
 	signoff sim $(SIM) demod dcgrid bandwidth $(CONDITION) --out build/pex-sim
 
 # One mismatch sample, outside signoff, which draws samples in twos or more.
@@ -61,7 +62,7 @@ mc:
 	cd build/mc/$(SEED) && ngspice -b sample.sp > run.log 2>&1
 	$(PYTHON) -m measure mismatch build/mc/$(SEED)
 
-test: layout
+test: layout $(OSDI)
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending"
 	@cat signoff/pending
@@ -82,6 +83,18 @@ layout:
 extract: layout
 	signoff extract signoff/godquar_core.toml godquar_core
 
-model datasheet:
-	@echo "make $@: not built yet; the model and the datasheet come later" >&2
+# ---- Verilog-A model ----------------------------------------------------------
+# The model bench fits the model to the transistors at one condition, with the
+# core from its extraction, and prints the figures and the fitted card.
+$(OSDI): model/godquar.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: condition layout $(OSDI)
+	rm -rf build/model/run
+	signoff sim $(SIM) model $(CONDITION) --out build/model/run
+	@cat build/model/run/spec/model/*/command.log build/model/run/spec/model/*/model/godquar_fit.spice
+
+datasheet:
+	@echo "make $@: not built yet; the datasheet comes later" >&2
 	@exit 1

@@ -205,3 +205,84 @@ def edges(time, values, threshold):
     moments = time[crossings] + share * (time[crossings + 1] - time[crossings])
     upward = above[crossings + 1]
     return moments[upward], moments[~upward]
+
+
+# ---- model fit -------------------------------------------------------------
+
+def cubic_product_fit(x, y, out):
+    """Least-squares fit of out = gain*(x*y + c3*(x^3*y + x*y^3)) + offset + fy*y.
+
+    Returns a dict of gain, c3, offset, fy and the largest residual (worst), in
+    the units of x, y and out. The linear fit with gain*c3 as one coefficient
+    starts scipy's least_squares, which then fits c3 itself.
+    """
+    from scipy.optimize import least_squares
+
+    x, y, out = (np.asarray(values, dtype=float) for values in (x, y, out))
+    if not (x.shape == y.shape == out.shape) or x.size < 8:
+        raise MeasureError("the grid needs x, y and out of one length, at least 8 points")
+    if not np.all(np.isfinite(np.concatenate([x, y, out]))):
+        raise MeasureError("the grid holds values that are not finite")
+    cubic = x**3 * y + x * y**3
+    basis = np.column_stack([x * y, cubic, np.ones_like(x), y])
+    if np.linalg.matrix_rank(basis) < 4:
+        raise MeasureError("the grid does not span x*y, the cubic term, a constant and y")
+    (gain, gain_c3, offset, fy), *_ = np.linalg.lstsq(basis, out, rcond=None)
+    if gain == 0:
+        raise MeasureError("the grid shows no product, so no gain can be fitted")
+
+    def residual(parameters):
+        gain, c3, offset, fy = parameters
+        return gain * (x * y + c3 * cubic) + offset + fy * y - out
+
+    fit = least_squares(residual, [gain, gain_c3 / gain, offset, fy], x_scale="jac", xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not fit.success:
+        raise MeasureError(f"the cubic product fit did not converge: {fit.message}")
+    gain, c3, offset, fy = fit.x
+    return {"gain": gain, "c3": c3, "offset": offset, "fy": fy, "worst": np.max(np.abs(fit.fun))}
+
+
+# ---- spectrum --------------------------------------------------------------
+
+def spectrum(time, values, start, stop, points):
+    """Amplitude spectrum of a waveform over start to stop, resampled to points.
+
+    The window must hold whole periods of every tone that matters, because no
+    window function is applied. Returns (frequency, peak amplitude) from DC up.
+    """
+    if points < 16:
+        raise MeasureError("a spectrum needs at least 16 points")
+    _window(time, values, start, stop)
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    uniform = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(uniform, time, values)
+    amplitude = np.abs(np.fft.rfft(samples)) / points
+    amplitude[1:] *= 2
+    if points % 2 == 0:
+        amplitude[-1] /= 2
+    return np.fft.rfftfreq(points, (stop - start) / points), amplitude
+
+
+def sfdr(frequency, amplitude, tone, band):
+    """Spurious-free dynamic range in dB of the line at tone over the largest other line.
+
+    Lines from the first bin above DC up to band count as spurs. The tone must
+    fall on a bin, and a spectrum with no other line in the band raises.
+    """
+    frequency, amplitude = np.asarray(frequency, dtype=float), np.asarray(amplitude, dtype=float)
+    if frequency.shape != amplitude.shape or frequency.size < 4:
+        raise MeasureError("a spectrum needs one amplitude a frequency and at least 4 lines")
+    step = frequency[1] - frequency[0]
+    index = int(round(tone / step))
+    if abs(index * step - tone) > 1e-6 * step or not 0 < index < frequency.size or tone >= band:
+        raise MeasureError(f"the tone at {tone:.4g} Hz is not on a bin below {band:.4g} Hz")
+    inside = (frequency > 0.5 * step) & (frequency <= band)
+    inside[index] = False
+    if not np.any(inside):
+        raise MeasureError("the band holds no line besides the tone")
+    spur = np.max(amplitude[inside])
+    if amplitude[index] <= 0:
+        raise MeasureError("the tone has no amplitude")
+    if spur <= 0:
+        raise MeasureError("the spurs are exactly zero, so the SFDR is not finite")
+    return 20 * np.log10(amplitude[index] / spur)
