@@ -3,7 +3,8 @@
 * ============================================================================
 * X and Y are set as differential voltages on xd and yd, then split about a
 * buffered copy of VQ, so that the sources draw no DC current from VQ.
-* cmoffset moves the input common mode of X and Y away from VQ.
+* cmoffset moves the input common mode of X and Y away from VQ, and
+* xharmonic sets the frequency of X as a multiple of that of Y.
 
 * ---- references ------------------------------------------------------------
 vcmsrc   vcms   0      0.9
@@ -12,10 +13,10 @@ vrngsrc  rngs   0      {hi*vdd}
 rrng     rngs   rng    10k
 
 * ---- X and Y about VQ ------------------------------------------------------
-.param cmoffset=0
+.param cmoffset=0  xharmonic=1
 eqbuf    vqb    0      vq     0      1
 vcmoff   vqc    vqb    dc {cmoffset}
-vx       xd     0      dc {xdc} ac {xac} sin({xdc} {xamp} {fsig})
+vx       xd     0      dc {xdc} ac {xac} sin({xdc} {xamp} {xharmonic*fsig})
 vy       yd     0      dc {ydc} sin({ydc} {yamp} {fsig})
 exp      xps    vqc    xd     0      0.5
 exn      xns    vqc    xd     0     -0.5

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
+from .rawfile import read_raw
 from .wrdata import MeasureError, read
 
 CARRIER = 50e3
@@ -23,6 +24,15 @@ RANGESTEP_GRID = 1e-6
 RANGESTEP_HOLD = 200e-6
 CM_OFFSETS = {"below": -0.05, "nominal": 0.0, "above": 0.05}
 SWING_WINDOW = 0.5
+PSRR_FREQUENCIES = {"1k": 1e3, "50k": 50e3}
+NOISE_FREQUENCY = 50e3
+NOISE_BLOCKS = {"xcore": "core", "xload": "load", "xamp": "amp", "xrep": "replica", "xbias": "bias"}
+NOISE_SOURCES = ("rxp", "rxn", "ryp", "ryn", "rvcm", "rrng")
+NOISE_AGREEMENT = 0.01
+HARMONICS = (1, 3, 5, 7)
+HARMONIC_START, HARMONIC_PERIODS = 40e-6, 4
+# A mean below 1 uV is reported at 1 uV, so that no ratio is taken of numerical noise.
+HARMONIC_FLOOR = 1e-6
 
 
 def _output(table):
@@ -175,6 +185,100 @@ def swing(folder):
     return found
 
 
+def psrr(folder):
+    found = {}
+    for name in FULL_SCALE_X:
+        table = read(Path(folder) / f"psrr_{name}.txt", ["frequency", "real_x", "imag_x", "real_vdd", "imag_vdd"])
+        rejection = figures.rejection(table["real_x"] + 1j * table["imag_x"], table["real_vdd"] + 1j * table["imag_vdd"])
+        prefix = "psrr" if name == "lo" else f"psrr_{name}"
+        for label, frequency in PSRR_FREQUENCIES.items():
+            found[f"{prefix}_{label}_db"] = figures.at_frequency(table["frequency"], rejection, frequency)
+    return found
+
+
+def _noise_devices(vectors):
+    """The output noise vector of each device, keyed by the device's instance path.
+
+    ngspice adds a vector for each noise generator inside a device, named after
+    the device with a '.' or '_' and the generator. Those are left out, because
+    the device's own vector already holds their sum.
+    """
+    paths = {name[len("onoise") + 1:]: name for name in vectors
+             if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
+    devices = {}
+    for path, name in paths.items():
+        parents = [path[:cut] for cut, letter in enumerate(path) if letter in "._" and path[:cut] in paths]
+        if not parents:
+            devices[path] = vectors[name]
+    return devices
+
+
+def _noise_group(path):
+    words = path.split(".")
+    if len(words) >= 3 and words[1] == "xdut":
+        if words[2] not in NOISE_BLOCKS:
+            raise MeasureError(f"noise of {path} comes from no known block of the channel")
+        return NOISE_BLOCKS[words[2]]
+    if path in NOISE_SOURCES:
+        return "source"
+    raise MeasureError(f"noise of {path} belongs neither to the channel nor to the testbench sources")
+
+
+def noisebreak(folder):
+    vectors = read_raw(Path(folder) / "noisebreak.raw")
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in vectors:
+            raise MeasureError(f"noisebreak.raw has no vector {name}")
+    point = np.nonzero(np.abs(vectors["frequency"] - NOISE_FREQUENCY) < 1e-6 * NOISE_FREQUENCY)[0]
+    if point.size != 1:
+        raise MeasureError(f"noisebreak.raw has {point.size} points at {NOISE_FREQUENCY:.0f} Hz, not one")
+    point = point[0]
+    total, referred = vectors["onoise_spectrum"][point], vectors["inoise_spectrum"][point]
+    if total <= 0 or referred <= 0:
+        raise MeasureError("the total noise is not positive")
+    gain = total / referred
+
+    # ---- power of each group at the output
+    power = {group: 0.0 for group in (*NOISE_BLOCKS.values(), "source")}
+    counts = dict.fromkeys(power, 0)
+    poly, resistors = 0.0, 0
+    for path, density in _noise_devices(vectors).items():
+        group = _noise_group(path)
+        power[group] += density[point] ** 2
+        counts[group] += 1
+        if group != "source" and path.startswith("r."):
+            poly += density[point] ** 2
+            resistors += 1
+    empty = [group for group, count in counts.items() if count == 0]
+    if empty:
+        raise MeasureError(f"no noise at all from {', '.join(empty)}")
+    if resistors == 0 or poly == 0:
+        raise MeasureError("the poly resistors of the channel make no noise")
+    summed = np.sqrt(sum(power.values()))
+    if abs(summed - total) > NOISE_AGREEMENT * total:
+        raise MeasureError(f"the parts add up to {1e9 * summed:.4g} nV/rtHz at the output, the total is {1e9 * total:.4g}")
+
+    found = {f"vn_{group}_nv": 1e9 * np.sqrt(value) / gain for group, value in power.items()}
+    found["vn_total_nv"] = 1e9 * referred
+    found["vn_poly_nv"] = 1e9 * np.sqrt(poly) / gain
+    return found
+
+
+def harmonics(folder):
+    found, levels = {}, {}
+    stop = HARMONIC_START + HARMONIC_PERIODS / CARRIER
+    for multiple in HARMONICS:
+        table = read(Path(folder) / f"harmonic_{multiple}.txt", ["time", "v(out)", "v(vcm)"])
+        levels[multiple] = figures.mean(table["time"], _output(table), HARMONIC_START, stop)
+        found[f"h{multiple}_mv"] = 1e3 * levels[multiple]
+    fundamental = abs(levels[HARMONICS[0]])
+    if fundamental < HARMONIC_FLOOR:
+        raise MeasureError(f"the in-phase carrier demodulates to {1e6 * fundamental:.3g} uV, so no ratio can be taken")
+    for multiple in HARMONICS[1:]:
+        found[f"h{multiple}_db"] = 20 * np.log10(max(abs(levels[multiple]), HARMONIC_FLOOR) / fundamental)
+    return found
+
+
 BENCHES = {"dcgrid": dcgrid, "bandwidth": bandwidth, "demod": demod, "mismatch": mismatch,
            "startup": startup, "stability": stability, "cmoffset": cmoffset, "rangestep": rangestep,
-           "swing": swing}
+           "swing": swing, "psrr": psrr, "noisebreak": noisebreak, "harmonics": harmonics}

@@ -80,6 +80,24 @@ def bandwidth(frequency, response):
     return 10 ** (low + share * (high - low))
 
 
+def at_frequency(frequency, values, target):
+    """A value of a swept response at target, interpolated linearly on log frequency."""
+    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=float)
+    if frequency.size < 2 or values.shape != frequency.shape or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("an interpolation needs a rising positive frequency sweep and one value a point")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:.3g} Hz lies outside the sweep ({frequency[0]:.3g} to {frequency[-1]:.3g} Hz)")
+    return np.interp(np.log10(target), np.log10(frequency), values)
+
+
+def rejection(wanted, unwanted):
+    """The ratio in dB of the magnitudes of a wanted and an unwanted response."""
+    wanted, unwanted = np.abs(np.asarray(wanted)), np.abs(np.asarray(unwanted))
+    if wanted.shape != unwanted.shape or np.any(wanted == 0) or np.any(unwanted == 0):
+        raise MeasureError("a rejection needs two nonzero responses of one length")
+    return 20 * np.log10(wanted / unwanted)
+
+
 def double_injection(voltage_driver, voltage_load, probe_current):
     """Loop gain by Middlebrook's double injection at one break of the loop.
 

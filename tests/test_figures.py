@@ -239,3 +239,23 @@ def test_straight_line_deviation_needs_points_in_the_window():
     x = np.linspace(-0.5, 0.5, 101)
     with pytest.raises(MeasureError):
         figures.straight_line_deviation(x, 10 * x + 1, 0.5)
+
+
+# ---- interpolation and rejection ---------------------------------------------
+
+def test_at_frequency_is_linear_in_log_frequency():
+    frequency = np.logspace(0, 7, 15)
+    assert figures.at_frequency(frequency, 20 * np.log10(frequency), 50e3) == pytest.approx(20 * np.log10(50e3))
+    assert figures.at_frequency(frequency, 20 * np.log10(frequency), 1e3) == pytest.approx(60)
+
+
+def test_at_frequency_outside_the_sweep_fails():
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        figures.at_frequency(np.logspace(0, 4, 9), np.zeros(9), 50e3)
+
+
+def test_rejection_is_wanted_over_unwanted():
+    assert figures.rejection([4 + 0j], [0 + 4e-3j])[0] == pytest.approx(60)
+    assert figures.rejection([4e-3], [-4])[0] == pytest.approx(-60)
+    with pytest.raises(MeasureError):
+        figures.rejection([4, 4], [1e-3, 0])
