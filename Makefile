@@ -1,21 +1,20 @@
 # ============================================================================
 # Makefile   Godquar simulation, tests and sign-off
 # ============================================================================
-CORNER ?= tt
-TEMP   ?= 27
-VDD    ?= 1.8
-RANGE  ?= lo
-SEED   ?= 7
-PYTHON ?= python3
+CORNER     ?= tt
+TEMP       ?= 27
+VDD        ?= 1.8
+RANGE      ?= lo
+SEED       ?= 7
+SAMPLES    ?= 30
+PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
-JOBS   ?= $(shell nproc)
+JOBS       ?= $(shell nproc)
 
 CONFIG    := signoff/godquar.toml
 CROSSINGS := signoff/godquar_crossings.toml
 CORE      := signoff/godquar_core.toml
 SIM       := sim/godquar_sim.toml
-KIT       := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-CELLS     := godquar_core godquar_replica godquar_load godquar_amp godquar_bias
 
 # ---- process corner to signoff corner ---------------------------------------
 corner_tt                 := tt
@@ -47,19 +46,11 @@ sim: condition
 pex-sim: condition layout
 	signoff sim $(SIM) demod dcgrid bandwidth $(CONDITION) --out build/pex-sim
 
-# One mismatch sample, outside signoff, which draws samples in twos or more.
-mc:
-	rm -rf build/mc/$(SEED) && mkdir -p build/mc/$(SEED)
-	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/mc/$(SEED)/.spiceinit
-	{ echo "* Godquar mismatch sample $(SEED)"; \
-	  echo ".lib $(KIT) tt_mm"; \
-	  echo ".option seed=$(SEED)"; \
-	  echo ".temp 27"; \
-	  for cell in $(CELLS); do echo ".include $(CURDIR)/cells/$$cell.spice"; done; \
-	  echo ".include $(CURDIR)/bench/mismatch.sp"; \
-	  echo ".end"; } > build/mc/$(SEED)/sample.sp
-	cd build/mc/$(SEED) && ngspice -b sample.sp > run.log 2>&1
-	$(PYTHON) -m measure mismatch build/mc/$(SEED)
+# The mismatch testbench at tt for SAMPLES samples drawn from SEED, with the core
+# from its extraction, then each sample's figures and their spread.
+mc: layout
+	signoff sim $(SIM) mismatch --corner tt --samples $(SAMPLES) --seed $(SEED) --out build/mc/$(SEED) -j $(JOBS)
+	$(PYTHON) -m measure.samples build/mc/$(SEED)/spec/mismatch --samples $(SAMPLES)
 
 test: layout
 	$(PYTHON) -m pytest -q tests

@@ -129,9 +129,22 @@ machine has cores (JOBS).
 `make layout` draws the core into `build/gds/godquar_core.gds` and renders its
 picture, `make extract` runs the LVS match and writes the extracted netlist, and
 `make pex-sim CORNER=ff TEMP=70` runs the same three testbenches as `make sim` with
-the core from its extraction. `make mc SEED=7` runs one mismatch sample at tt and
-prints its offset and feedthrough. The targets `model` and `datasheet` are not built
-yet and stop with a message.
+the core from its extraction. `make mc SEED=7` runs the mismatch testbench at tt for
+30 samples drawn from seed 7, with the core from its extraction. It prints the offset,
+feedthrough and trim floor of each sample in sample order, then their mean, sample
+standard deviation (ddof=1) and mean ± 3σ, and fails when a sample is missing or lacks
+a figure. The targets `model` and `datasheet` are not built yet and stop with a
+message.
+
+The datasheet testbenches below are named by no row, so they are listed only in
+`sim/godquar_sim.toml` and run one at a time, for example
+`signoff sim sim/godquar_sim.toml psrr --corner tt`.
+
+| Testbench | Figures |
+|---|---|
+| psrr | Supply rejection at 1 kHz and 50 kHz in both ranges, X at zero and Y at +full scale, and the swept responses from X and VDD (1 Hz to 10 MHz) in `psrr_lo.txt` and `psrr_hi.txt` |
+| noisebreak | X-referred noise of each block and of the testbench source resistors at 50 kHz, lo range, with the total and the share of the poly resistors |
+| harmonics | Demodulated output with X at 1, 3, 5 and 7 times the carrier frequency, and each odd harmonic against the fundamental |
 
 ## 4. Ports
 
