@@ -189,10 +189,13 @@ def psrr(folder):
     found = {}
     for name in FULL_SCALE_X:
         table = read(Path(folder) / f"psrr_{name}.txt", ["frequency", "real_x", "imag_x", "real_vdd", "imag_vdd"])
-        rejection = figures.rejection(table["real_x"] + 1j * table["imag_x"], table["real_vdd"] + 1j * table["imag_vdd"])
+        from_vdd = table["real_vdd"] + 1j * table["imag_vdd"]
+        rejection = figures.rejection(table["real_x"] + 1j * table["imag_x"], from_vdd)
+        attenuation = figures.rejection(np.ones_like(table["frequency"]), from_vdd)
         prefix = "psrr" if name == "lo" else f"psrr_{name}"
         for label, frequency in PSRR_FREQUENCIES.items():
             found[f"{prefix}_{label}_db"] = figures.at_frequency(table["frequency"], rejection, frequency)
+            found[f"{prefix}_out_{label}_db"] = figures.at_frequency(table["frequency"], attenuation, frequency)
     return found
 
 

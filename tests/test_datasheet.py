@@ -34,6 +34,9 @@ def test_psrr_of_each_range(tmp_path, lo_leak, hi_leak):
     assert found["psrr_hi_1k_db"] == pytest.approx(expected_rejection(2, hi_leak, 1e3), abs=0.01)
     assert found["psrr_hi_50k_db"] == pytest.approx(expected_rejection(2, hi_leak, 50e3), abs=0.01)
     assert found["psrr_1k_db"] > 0
+    pole = abs(1 + 1j * 50e3 / 600e3)
+    assert found["psrr_out_1k_db"] == pytest.approx(expected_rejection(1, lo_leak, 1e3), abs=0.01)
+    assert found["psrr_hi_out_50k_db"] == pytest.approx(expected_rejection(1, hi_leak, 50e3) + 20 * np.log10(pole), abs=0.01)
 
 
 def test_psrr_sweep_that_misses_a_frequency_fails(tmp_path):
