@@ -85,6 +85,15 @@ xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=390
 xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=390
 xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 
+* ---- supply replica of the compensation ------------------------------
+* D2 follows VDD while OUT holds still, so supply ripple drives a current
+* through the Miller branch that the first stage would supply from an input
+* error (26 dB of rejection at 50 kHz). An equal branch from D1 to VSS draws
+* that current from the mirror diode, and the mirror delivers it to D2.
+xrrep1    D1     CR1    VSS    sky130_fd_pr__res_high_po_0p69 l=390
+xrrep2    CR1    CR     VSS    sky130_fd_pr__res_high_po_0p69 l=390
+xcrep     CR     VSS           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
+
 * ---- feedback divider -----------------------------------------------
 xrdiv1    FB     DIV1   VSS    sky130_fd_pr__res_high_po_0p69 l=106
 xrdiv2    DIV1   MID    VSS    sky130_fd_pr__res_high_po_0p69 l=106
