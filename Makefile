@@ -16,6 +16,7 @@ CROSSINGS := signoff/godquar_crossings.toml
 CORE      := signoff/godquar_core.toml
 SIM       := sim/godquar_sim.toml
 OSDI      := build/model/godquar.osdi
+CROSSING_CORNERS := slow_cold_high_vdd,fast_hot_low_vdd,slow_cold_low_rc,fast_hot_high_rc,sf_cold_low_vdd,fs_hot_high_vdd
 
 # ---- process corner to signoff corner ---------------------------------------
 corner_tt                 := tt
@@ -86,6 +87,11 @@ model: condition layout $(OSDI)
 	signoff sim $(SIM) model $(CONDITION) --out build/model/run
 	@cat build/model/run/spec/model/*/command.log build/model/run/spec/model/*/model/godquar_fit.spice
 
-datasheet:
-	@echo "make $@: not built yet; the datasheet comes later" >&2
-	@exit 1
+# ---- datasheet -----------------------------------------------------------------
+# doc/datasheet.rst and its plots come from the runs made here: the three
+# sign-off runs and the datasheet testbenches at the locked corners.
+datasheet: layout $(OSDI)
+	for config in $(CORE) $(CONFIG) $(CROSSINGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	signoff sim $(SIM) psrr noisebreak harmonics --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/datasheet/benches
+	signoff sim $(SIM) psrr --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/datasheet/psrr_crossings
+	$(PYTHON) doc/datasheet.py
