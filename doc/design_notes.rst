@@ -239,3 +239,80 @@ was moved so that each triode drain rises under the middle of a squaring device.
 With A and B on neighbouring tracks, the extraction gave 34 fF and 37.7 fF, because
 B ran over the S1 track. Both now run between VSS shields on metal 2 and read 38.4 fF
 and 39.5 fF, with 0.3 fF between them.
+
+20. Degeneration factor of the model
+------------------------------------
+
+The model takes K and K_T from the replica's devices and computes A with the
+specification's formula, which treats the triode device as a linear resistor. At tt
+that gives A = 1.97 in lo and 2.15 in hi, both above √3, where the plan placed A_lo
+and A_hi on either side of it. The hi tap ratio of the fit then reads 0.527 where the
+string gives 0.5, because the formula lets the core's gain fall 3.3 % from lo to hi
+while the fitted gains of the transistors (20.08 and 10.22 /V) fall under 2 % beyond
+the string's factor of two. The model's gain is exact either way, because R_L and the tap
+are fitted to the transistors' gains, and the range ratio of the transistors holds
+1.97 to 1.98. The A of the formula should not be read as the A of the pairs
+(1 + 2·V_s/V_ov from the replica's source voltage), which was not computed.
+
+21. Supply rejection at the carrier
+-----------------------------------
+
+The first supply-rejection testbench printed 72.7 dB at 1 kHz and 39.8 dB at 50 kHz at
+slow_cold, against an expected 58 dB and 26 dB. It divided the response from VDD by
+the gain from X (5 V/V at slow_cold with Y at full scale), while the expected
+figures are the plain attenuation from VDD to OUT − VCM. The testbench now prints both,
+and the attenuation read 58.7 dB and 25.8 dB there. A scratch transient with 20 mV of
+50 kHz ripple on VDD gave the same attenuation as the AC sweep.
+
+25.8 dB at the carrier frequency was too little, and the path was the Miller branch.
+D2 must follow VDD to keep the output pfet's current, while the loop holds OUT still,
+so the 0.25 pF compensation capacitor carries 2π·f·Cc of current a volt of ripple.
+The first stage can supply it only from an input error, 25.8 mV a volt at MID at
+50 kHz, which the noise gain of 2 carries to OUT. The load, the CMFB with its 51 pF
+zero network and the input-well capacitors each moved the figure by under 2 dB in
+scratch variants. A copy of the compensation branch (2 × 390 um res_high_po_0p69 and
+an 11 by 11 um MIM) from D1 to VSS now draws the same current from the mirror diode,
+and the mirror delivers it to D2. The attenuation at 50 kHz rose to 53.0, 50.5 and
+53.2 dB at tt, slow_cold and fast_hot (65.4 dB at 1 kHz at slow_cold), with bandwidth,
+phase margins, demodulated output and start-up within 1 % of their values before. At
+sf, 1.62 V, 0 C it reaches only 41.9 dB on the schematic, because the output pfet's
+finite gain leaves D1 − D2 following the supply and the amplifier then drives a
+difference onto the nodes.
+
+22. Noise breakdown
+-------------------
+
+The noisebreak testbench splits the 397 nV/√Hz X-referred at tt (lo, 50 kHz) into
+the core (280 nV/√Hz), the load (245), the amplifier (137) and the bias (22), with
+18 nV/√Hz from the 10 kΩ testbench sources. In a scratch regrouping of its raw file,
+the triode degeneration devices of the core gave more than the squaring devices (218
+against 175 nV/√Hz), and within the load the res_high_po degeneration of the sources
+gave 181, the trims 119, the source pfets 99 and the string 55 nV/√Hz. The stretch row
+of 150 nV/√Hz therefore needs less noise from the triode devices and from the load's
+degeneration first. It was not attempted, because the plan does not expect it at
+50 µA.
+
+23. Shelf in the channel response
+---------------------------------
+
+Above the −3 dB point the response from X to OUT flattens near −11 dB from about
+1.5 MHz, rises a little near 3 MHz and falls steeply above 4 MHz, at every corner and
+in both ranges. Two real poles at the node corner and the loop crossover would give
+−21.5 dB at 3 MHz. The shelf is the lead zero of the amplifier's nulling resistor:
+369 kΩ and 0.249 pF put it at 1.8 MHz, above the crossover, and beyond it the loop
+gain stops falling near β·(Gm/2)·(Rz − 1/gm2), about 0.42 by hand against 0.46 to
+0.57 simulated. Only half of the feedback pair's Gm counts there, because the 80/9
+mirror stacks have a pole at 0.45 MHz. The loop phase reaches −180° near 4 MHz with
+a gain margin of 9.0 dB at tt and 6.5 dB at slow_cold, which makes the rise. Scaling
+Rz by 0.5 to 1.25 moved the loop gain at 3.16 MHz from 0.26 to 0.58, while cancelling
+the gate-drain capacitances or buffering Cc moved the shelf by under 0.7 dB.
+
+The shelf does not reach the application's band. From 50 to 400 kHz the response
+stays within 0.33 dB of a single pole of the same bandwidth, with 1.0 to 1.6° more lag
+at 50 kHz, and its noise bandwidth is 0.87 to 1.10 times that pole's (tt, slow_cold and
+fast_hot, both ranges, extracted core). Halving Rz and raising Cc to 13.5 by 13.5 um
+would remove it and raise the gain margin to 15.6 dB, but the bandwidth at slow_cold
+hi would fall from 493 to 457 kHz on the schematic, which leaves too little above the
+400 kHz row once the core is extracted and the crossings are run, so the compensation
+is kept. These figures come from scratch testbenches built on the bandwidth and
+stability benches, with the core from its schematic unless named.

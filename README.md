@@ -67,9 +67,9 @@ tt, with the extracted core.
 | amp_phase_margin | ≥ 55° | 66.0° | 61.0° (fast_hot) |
 | cmfb_phase_margin | ≥ 45° | 56.2° | 51.9° (fast_hot) |
 | startup | ≤ 100 us | 62.2 us | 68.4 us (slow_cold) |
-| model_gain | ±3 % | not built | open |
+| model_gain | ±3 % | −0.064 % | −0.071 % (fast_hot) |
 | noise (stretch) | ≤ 150 nV/√Hz | 397 nV/√Hz, missed | tt only |
-| sfdr (stretch) | ≥ 50 dB | not built | open |
+| sfdr (stretch) | ≥ 50 dB | 58.7 dB (model) | 54.1 dB (slow_cold, model) |
 
 The project adds rows of its own, listed in the next table from the same run. The
 trim floor is taken with zero input in lo and the input common mode 50 mV below VQ.
@@ -90,6 +90,8 @@ scale at 1.62 V and fit OUT against the tap difference that the amplifier senses
 | rng_settle (range change, to 4 mV) | ≤ 50 us | 19.0 us | 19.0 us (tt) |
 | swing_up, swing_down (OUT about VCM, 1.62 V) | ≥ 500 mV | 658 mV, 819 mV | 646 mV, 669 mV (fast_hot) |
 | swing_linearity (amplifier, ±500 mV, 1.62 V) | ≤ 1 mV | 0.49 mV | 0.68 mV (fast_hot) |
+| fitted_gain_lo_* (model gain, lo, each corner) | tt 19 to 21, slow_cold 24.0 to 26.6, fast_hot 14.0 to 15.5 /V | 20.08 /V | 25.31 /V (slow_cold), 14.75 /V (fast_hot) |
+| fitted_gain_hi_* (model gain, hi, each corner) | tt 9.5 to 10.5, slow_cold 12.3 to 13.6, fast_hot 7.1 to 7.8 /V | 10.22 /V | 12.95 /V (slow_cold), 7.46 /V (fast_hot) |
 
 The run `signoff run signoff/godquar_crossings.toml` holds the same limits at the six
 crossing corners of section 6, where the supply or the passives move against the
@@ -103,10 +105,21 @@ LVS, covers 11,482 um² (250.5 by 45.8 um), and adds 38 fF to node A and 40 fF t
 B. Its own row, the demodulated output with the extracted core, reads 200.6 mV at tt.
 A layout of the core is shown in `doc/godquar_core_layout.png`.
 
-The model and the datasheet are not built yet. They stand in `signoff/pending`, and
-the model rows are open there. The stretch noise row is missed. The squaring devices
-and the degenerated load sources still give most of it, and the simulated breakdown
-by device has not been taken yet.
+The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical
+and maximum over the corners, the plots, the application notes and the model. It is
+written by `make datasheet` from the runs made in that target.
+
+The Verilog-A model (`model/godquar.va`) is fitted by the model bench to the
+transistors at each corner, with the core extracted. Its demodulated output differs
+from the transistors' by −0.06 to −0.07 % at the locked corners, in both ranges. On a
+20 ms demodulated record of a 1 kHz envelope on the 50 kHz carrier it gives an SFDR
+of 54.1 dB (slow_cold, hi) to 86.7 dB (fast_hot, lo). The fitted-gain rows hold the
+model's gain at each corner within 5 % of its characterised value (at tt, of the
+design gain), so that a change of the load or the core moves a figure of the model.
+
+The stretch noise row is missed. At tt the core gives 280 nV/√Hz of the 397 nV/√Hz
+(the triode devices more than the squaring devices) and the load 245 nV/√Hz (its
+source degeneration resistors first), from the noisebreak testbench.
 
 ## 3. Set-up
 
@@ -133,8 +146,15 @@ the core from its extraction. `make mc SEED=7` runs the mismatch testbench at tt
 30 samples drawn from seed 7, with the core from its extraction. It prints the offset,
 feedthrough and trim floor of each sample in sample order, then their mean, sample
 standard deviation (ddof=1) and mean ± 3σ, and fails when a sample is missing or lacks
-a figure. The targets `model` and `datasheet` are not built yet and stop with a
-message.
+a figure.
+
+`make model CORNER=ss TEMP=0 VDD=1.62` compiles `model/godquar.va` with OpenVAF, runs
+the model bench at that condition with the core extracted, and prints its figures
+and the fitted `.model` card, which it leaves in
+`build/model/run/spec/model/CORNER/model/godquar_fit.spice`. `make datasheet` runs
+the three sign-off configurations and the datasheet testbenches below at tt,
+slow_cold and fast_hot, then writes `doc/datasheet.rst` and its plots with
+`doc/datasheet.py`. It takes about as long as `make test`.
 
 The datasheet testbenches below are named by no row, so they are listed only in
 `sim/godquar_sim.toml` and run one at a time, for example
@@ -220,7 +240,7 @@ ignore OUT for 100 us after power-up.
 
 ## 6. Tools
 
-The project needs ngspice (45 here), the sky130A PDK under `$PDK_ROOT`, GNU make,
+The project needs ngspice (45 here), OpenVAF, the sky130A PDK under `$PDK_ROOT`, GNU make,
 KLayout with its Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python`),
 Magic and Netgen, Python 3 with numpy, scipy, matplotlib and pytest (installed by
 `.ci/run` from `requirements.txt` into `.venv`), and `signoff`, the project's
@@ -232,7 +252,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands
 
 Both channel configurations take their cells and testbenches from
 `bench/godquar_channel.toml`. `signoff/godquar.toml` adds the locked corners and
-rows, the project's own rows and a planted circuit fault, and
+rows, the project's own rows, the model bench (`bench/godquar_model.toml`) and two
+planted circuit faults, and
 `signoff/godquar_core.toml` signs off the drawn core with a planted layout fault.
 `signoff/godquar_crossings.toml` holds the same limits under the same row names at
 the crossing corners listed below.
@@ -253,10 +274,11 @@ The project is laid out as follows.
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written subcircuit a block, and the top cell |
+| `model/` | The Verilog-A model, the model bench (`python3 -m model`) and its two decks |
 | `layout/` | The drawing script of the core |
 | `bench/` | ngspice testbenches, one a group of figures, their shared sources and the shared list of cells and testbenches |
 | `measure/` | Python reduction of the testbench output, run as each bench's post script |
 | `tests/` | pytest tests of `measure/`, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `sim/` | The row-free configuration of `make sim` and `make pex-sim` |
-| `doc/` | Design review table, design notes, corner tables, the layout picture and their scripts |
+| `doc/` | Datasheet and its template, design review table, design notes, corner tables, plots and their scripts |
