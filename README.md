@@ -58,15 +58,15 @@ tt, with the extracted core.
 | range_ratio | 1.90 to 2.10 | 1.974 | 1.972 (slow_cold) |
 | linearity_lo | ≤ 2 % | 0.08 % | 0.30 % (slow_cold) |
 | linearity_hi | ≤ 2 % | 0.33 % | 1.12 % (slow_cold) |
-| bandwidth | ≥ 400 kHz | 597 kHz | 472 kHz (slow_cold) |
-| feedthrough | ≤ 7.94 % | 0.66 % (mean + 3σ) | tt only |
-| offset | ±10 mV | −7.3 to +8.2 mV (mean ± 3σ) | tt only |
+| bandwidth | ≥ 400 kHz | 595 kHz | 471 kHz (slow_cold) |
+| feedthrough | ≤ 7.94 % | 0.67 % (mean + 3σ) | tt only |
+| offset | ±10 mV | −7.3 to +8.3 mV (mean ± 3σ) | tt only |
 | supply_current | ≤ 50 uA | 45.8 uA | tt only |
 | function_tt | 180 to 220 mV | 200.6 mV | tt only |
 | function | 130 to 270 mV | 200.6 mV | 147.9 mV (fast_hot), 251.4 mV (slow_cold) |
-| amp_phase_margin | ≥ 55° | 66.0° | 61.0° (fast_hot) |
+| amp_phase_margin | ≥ 55° | 66.4° | 61.3° (fast_hot) |
 | cmfb_phase_margin | ≥ 45° | 56.2° | 51.9° (fast_hot) |
-| startup | ≤ 100 us | 62.2 us | 68.4 us (slow_cold) |
+| startup | ≤ 100 us | 62.3 us | 68.6 us (slow_cold) |
 | model_gain | ±3 % | −0.064 % | −0.071 % (fast_hot) |
 | noise (stretch) | ≤ 150 nV/√Hz | 397 nV/√Hz, missed | tt only |
 | sfdr (stretch) | ≥ 50 dB | 58.7 dB (model) | 54.1 dB (slow_cold, model) |
@@ -95,8 +95,8 @@ scale at 1.62 V and fit OUT against the tap difference that the amplifier senses
 
 The run `signoff run signoff/godquar_crossings.toml` holds the same limits at the six
 crossing corners of section 6, where the supply or the passives move against the
-transistors, and every row is met there. The tightest figures there are 57.7° of amplifier margin
-(slow_cold_low_rc), 420 kHz of bandwidth (fast_hot_high_rc), a demodulated output of
+transistors, and every row is met there. The tightest figures there are 58.1° of amplifier margin
+(slow_cold_low_rc), 419 kHz of bandwidth (fast_hot_high_rc), a demodulated output of
 147.3 to 252.4 mV and a start-up of 70.2 us (sf_cold_low_vdd). Both runs are tabled
 corner by corner in `doc/corners.rst`.
 
@@ -202,7 +202,12 @@ so the ADC or the system calibration must take the spread. The range ratio holds
 within 1.97 to 1.99 at every corner.
 
 The channel draws 45.8 uA from VDD at tt, and IREF adds 1 uA from the reference,
-46.8 uA in all. The X-referred noise is 397 nV/√Hz at 50 kHz.
+46.8 uA in all. The X-referred noise is 397 nV/√Hz at 50 kHz. Supply ripple reaches
+OUT − VCM attenuated by 62.6 to 67.3 dB at 1 kHz and by 49.9 to 53.4 dB at 50 kHz at
+the locked and crossing corners, except at sf, 1.62 V, 0 C, where the 50 kHz figure
+is 41.9 dB (psrr testbench, core extracted). A replica of the Miller branch on the
+amplifier's mirror diode keeps the supply current of the compensation capacitor out
+of the first stage.
 
 ### 5.2 Input network and range change
 
