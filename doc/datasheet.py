@@ -240,9 +240,9 @@ def characteristics(s1, s2):
         Characteristic("Offset referred to X, lo", "Y 200 mV DC, untrimmed, mean ± 3σ of 30", "mV", {"tt": offset},
                        "±10", x, "S1", typ=offset_mean, low=offset_mean - 3 * offset_sigma,
                        high=offset_mean + 3 * offset_sigma),
-        Characteristic("Carrier feedthrough, hi", "X = 0, Y 200 mV at 50 kHz, of 400 mV, mean + 3σ of 30", "%",
-                       {"tt": feedthrough}, "≤ 7.94", x, "S1", typ=feed_mean, low=feed_mean - 3 * feed_sigma,
-                       high=feed_mean + 3 * feed_sigma),
+        Characteristic("Carrier feedthrough, hi", "X = 0, Y 200 mV at 50 kHz, of 400 mV, least sample, mean and "
+                       "mean + 3σ of 30", "%", {"tt": feedthrough}, "≤ 7.94", x, "S1", typ=feed_mean,
+                       low=np.min(feedthrough), high=feed_mean + 3 * feed_sigma),
         Characteristic("X-referred noise, lo", "50 kHz, Y 200 mV DC, from .noise", "nV/√Hz",
                        bench("D1", "noisebreak", "vn_total_nv", LOCKED), "≤ 150 (stretch, missed)", x, "D1"),
         Characteristic("Supply to output, lo", "VDD to OUT − VCM, 1 kHz", "dB",
@@ -421,6 +421,8 @@ def fields():
     at_50k.update({corner: figure("D2", "psrr", corner, "psrr_out_50k_db") for corner in crossings})
     weakest = min(at_50k, key=at_50k.get)
     found["psrr_out_50k_worst"], found["psrr_out_50k_worst_corner"] = number(at_50k[weakest]), weakest
+    settling = [value for table in (s1, s2) for values in row(table, "rng_settle").values() for value in values]
+    found["rng_settle_least"], found["rng_settle_most"] = number(min(settling), 2), number(max(settling), 2)
     for n in (3, 5, 7):
         found[f"h{n}_tt"] = number(figure("D1", "harmonics", "tt", f"h{n}_db"))
     return found

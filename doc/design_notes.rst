@@ -274,7 +274,9 @@ scratch variants. A copy of the compensation branch (2 × 390 um res_high_po_0p6
 an 11 by 11 um MIM) from D1 to VSS now draws the same current from the mirror diode,
 and the mirror delivers it to D2. The attenuation at 50 kHz rose to 53.0, 50.5 and
 53.2 dB at tt, slow_cold and fast_hot (65.4 dB at 1 kHz at slow_cold), with bandwidth,
-phase margins, demodulated output and start-up within 1 % of their values before. At
+phase margins, demodulated output and start-up within 1 % of their values before.
+The range-change settling at fs, 1.98 V, 70 C moved from 19 to 22 us, because the
+running mean now overshoots by 4.1 mV against 3.9 mV, just past the 4 mV band. At
 sf, 1.62 V, 0 C it reaches only 41.9 dB on the schematic, because the output pfet's
 finite gain leaves D1 − D2 following the supply and the amplifier then drives a
 difference onto the nodes.

@@ -185,7 +185,7 @@ layout and the other blocks as schematic.
      - The source bias takes a copy of one trim's current (trim centring), so the
        sources follow the core current and the trims stay near 1 uA over ±50 mV.
        Zero input stays within 0.7 mV and full scale within 7.2 mV of its nominal
-       value over the window, and a range change settles in 18 to 19 us.
+       value over the window, and a range change settles in 18 to 22 us.
      - cmoffset (cm_zero_lo, cm_zero_hi, cm_fs_shift_lo, cm_fs_shift_hi),
        rangestep (rng_settle), mismatch (trim_floor), every corner and crossing
    * - 13

@@ -217,9 +217,11 @@ XN, YP and YN through 1 nF and biases it from VQ through 1 MΩ. VQ steps by abou
 operating-point testbench with every block from its schematic), and the inputs
 follow it with a 1 ms time constant. The load keeps the channel working while they
 do. The demodulated output, taken as a running average over one 20 us carrier
-period, settles within 4 mV (1 % of full scale) 18 to 19 us after either range
+period, settles within 4 mV (1 % of full scale) 18 to 22 us after either range
 change at every locked and crossing corner (rangestep). Most of that time is the
-averaging window itself. The settling of OUT alone was not measured. Without an input
+averaging window itself. The 22 us comes from fs, 1.98 V, 70 C, where the running
+mean overshoots its final value by 4.1 mV after a change to hi, just outside the
+band (3.9 mV and 19 us before the supply replica of the Miller branch was added). The settling of OUT alone was not measured. Without an input
 signal, the common mode alone moves the zero-input output by less than 0.5 mV.
 
 ### 5.3 VCM
