@@ -46,27 +46,13 @@ def folder(run, bench, corner):
     return path
 
 
-def log(run, bench, corner, name="post.log"):
-    """Every 'name = number' figure of one run log."""
-    path = folder(run, bench, corner) / name
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise MeasureError(f"{path}: {match[1]} is not a number: {match[2]}") from None
-    return found
+def log(run, bench, corner, names, file="post.log"):
+    """The named figures of one run log; a missing or garbled one raises."""
+    return plots.read_log(folder(run, bench, corner) / file, names)
 
 
 def figure(run, bench, corner, name, file="post.log"):
-    found = log(run, bench, corner, file)
-    if name not in found or not np.isfinite(found[name]):
-        raise MeasureError(f"{folder(run, bench, corner) / file}: no figure {name}")
-    return found[name]
+    return log(run, bench, corner, [name], file)[name]
 
 
 def rows(run):
@@ -156,12 +142,7 @@ def core_report():
 # ---- formatting ---------------------------------------------------------------
 
 def number(value, digits=3):
-    if value is None:
-        return ""
-    text = f"{value:.{digits}g}"
-    if "e" in text:
-        text = f"{value:.{digits}f}"
-    return text.replace("-", "−")
+    return f"{value:.{digits}g}".replace("-", "−")
 
 
 def list_table(header, body, widths=None):
@@ -175,18 +156,16 @@ def list_table(header, body, widths=None):
     return "\n".join(lines) + "\n"
 
 
-class Characteristic:
+def characteristic(parameter, conditions, unit, by_corner, limit, source, runs, typ=None, low=None, high=None):
     """One line of the electrical characteristics: typ at tt, min and max over every corner given."""
-
-    def __init__(self, parameter, conditions, unit, by_corner, limit, source, runs, typ=None, low=None, high=None):
-        values = [value for found in by_corner.values() for value in np.atleast_1d(found)]
-        if not values:
-            raise MeasureError(f"{parameter}: no figure")
-        self.cells = [parameter, conditions,
-                      number(min(values) if low is None else low),
-                      number(np.atleast_1d(by_corner.get("tt", [np.nan]))[0] if typ is None else typ),
-                      number(max(values) if high is None else high),
-                      unit, limit, source, runs]
+    values = [value for found in by_corner.values() for value in np.atleast_1d(found)]
+    if not values or (typ is None and "tt" not in by_corner):
+        raise MeasureError(f"{parameter}: no figure, or none at tt")
+    return [parameter, conditions,
+            number(min(values) if low is None else low),
+            number(np.atleast_1d(by_corner["tt"])[0] if typ is None else typ),
+            number(max(values) if high is None else high),
+            unit, limit, source, runs]
 
 
 # ---- content ------------------------------------------------------------------
@@ -222,58 +201,58 @@ def characteristics(s1, s2):
 
     x = "extracted core"
     lines = [
-        Characteristic("Conversion gain, lo", "X-Y grid, best-fit product", "/V",
+        characteristic("Conversion gain, lo", "X-Y grid, best-fit product", "/V",
                        both_runs("dcgrid", "gain_lo"), "", x, "S1, S2"),
-        Characteristic("Conversion gain, hi", "X-Y grid, best-fit product", "/V",
+        characteristic("Conversion gain, hi", "X-Y grid, best-fit product", "/V",
                        both_runs("dcgrid", "gain_hi"), "", x, "S1, S2"),
-        Characteristic("Range ratio", "gain lo / gain hi", "", over("range_ratio"), "1.90 to 2.10", x, "S1, S2"),
-        Characteristic("Linearity error, lo", "full-scale grid, of 400 mV", "%", over("linearity_lo"), "≤ 2", x, "S1, S2"),
-        Characteristic("Linearity error, hi", "full-scale grid, of 400 mV", "%", over("linearity_hi"), "≤ 2", x, "S1, S2"),
-        Characteristic("Demodulated output, lo", "X 100 mV, Y 200 mV, 50 kHz, in phase", "mV", over("function"),
+        characteristic("Range ratio", "gain lo / gain hi", "", over("range_ratio"), "1.90 to 2.10", x, "S1, S2"),
+        characteristic("Linearity error, lo", "full-scale grid, of 400 mV", "%", over("linearity_lo"), "≤ 2", x, "S1, S2"),
+        characteristic("Linearity error, hi", "full-scale grid, of 400 mV", "%", over("linearity_hi"), "≤ 2", x, "S1, S2"),
+        characteristic("Demodulated output, lo", "X 100 mV, Y 200 mV, 50 kHz, in phase", "mV", over("function"),
                        "130 to 270 (180 to 220 at tt)", x, "S1, S2"),
-        Characteristic("Demodulated output, hi", "X 200 mV, Y 200 mV, 50 kHz, in phase", "mV", over("function_hi"),
+        characteristic("Demodulated output, hi", "X 200 mV, Y 200 mV, 50 kHz, in phase", "mV", over("function_hi"),
                        "130 to 270", x, "S1, S2"),
-        Characteristic("−3 dB bandwidth, lo", "X to OUT, Y 200 mV DC", "kHz", both_runs("bandwidth", "bw_lo_khz"),
+        characteristic("−3 dB bandwidth, lo", "X to OUT, Y 200 mV DC", "kHz", both_runs("bandwidth", "bw_lo_khz"),
                        "≥ 400", x, "S1, S2"),
-        Characteristic("−3 dB bandwidth, hi", "X to OUT, Y 200 mV DC", "kHz", both_runs("bandwidth", "bw_hi_khz"),
+        characteristic("−3 dB bandwidth, hi", "X to OUT, Y 200 mV DC", "kHz", both_runs("bandwidth", "bw_hi_khz"),
                        "≥ 400", x, "S1, S2"),
-        Characteristic("Offset referred to X, lo", "Y 200 mV DC, untrimmed, mean ± 3σ of 30", "mV", {"tt": offset},
+        characteristic("Offset referred to X, lo", "Y 200 mV DC, untrimmed, mean ± 3σ of 30", "mV", {"tt": offset},
                        "±10", x, "S1", typ=offset_mean, low=offset_mean - 3 * offset_sigma,
                        high=offset_mean + 3 * offset_sigma),
-        Characteristic("Carrier feedthrough, hi", "X = 0, Y 200 mV at 50 kHz, of 400 mV, least sample, mean and "
+        characteristic("Carrier feedthrough, hi", "X = 0, Y 200 mV at 50 kHz, of 400 mV, least sample, mean and "
                        "mean + 3σ of 30", "%", {"tt": feedthrough}, "≤ 7.94", x, "S1", typ=feed_mean,
                        low=np.min(feedthrough), high=feed_mean + 3 * feed_sigma),
-        Characteristic("X-referred noise, lo", "50 kHz, Y 200 mV DC, from .noise", "nV/√Hz",
+        characteristic("X-referred noise, lo", "50 kHz, Y 200 mV DC, from .noise", "nV/√Hz",
                        bench("D1", "noisebreak", "vn_total_nv", LOCKED), "≤ 150 (stretch, missed)", x, "D1"),
-        Characteristic("Supply to output, lo", "VDD to OUT − VCM, 1 kHz", "dB",
+        characteristic("Supply to output, lo", "VDD to OUT − VCM, 1 kHz", "dB",
                        psrr("psrr_out_1k_db"), "", x, "D1, D2"),
-        Characteristic("Supply to output, lo", "VDD to OUT − VCM, 50 kHz", "dB",
+        characteristic("Supply to output, lo", "VDD to OUT − VCM, 50 kHz", "dB",
                        psrr("psrr_out_50k_db"), "", x, "D1, D2"),
-        Characteristic("PSRR referred to X, lo", "against X to OUT at Y 200 mV, 1 kHz", "dB",
+        characteristic("PSRR referred to X, lo", "against X to OUT at Y 200 mV, 1 kHz", "dB",
                        psrr("psrr_1k_db"), "", x, "D1, D2"),
-        Characteristic("PSRR referred to X, lo", "against X to OUT at Y 200 mV, 50 kHz", "dB",
+        characteristic("PSRR referred to X, lo", "against X to OUT at Y 200 mV, 50 kHz", "dB",
                        psrr("psrr_50k_db"), "", x, "D1, D2"),
-        Characteristic("Odd-harmonic response", "X at 3, 5 or 7 × 50 kHz, Y at 50 kHz, largest", "dB",
+        characteristic("Odd-harmonic response", "X at 3, 5 or 7 × 50 kHz, Y at 50 kHz, largest", "dB",
                        {corner: max(figure("D1", "harmonics", corner, f"h{n}_db") for n in (3, 5, 7)) for corner in LOCKED},
                        "", x, "D1"),
-        Characteristic("SFDR, demodulated tone", "1 kHz AM on 50 kHz, both ranges, to 25 kHz", "dB",
+        characteristic("SFDR, demodulated tone", "1 kHz AM on 50 kHz, both ranges, to 25 kHz", "dB",
                        bench("S1", "model", "sfdr_db", LOCKED, "command.log"), "≥ 50 (stretch)", "model", "S1"),
-        Characteristic("Model gain error", "demodulated output, model against transistors", "%",
+        characteristic("Model gain error", "demodulated output, model against transistors", "%",
                        bench("S1", "model", "gain_err_pct", LOCKED, "command.log"), "±3", "model, extracted core", "S1"),
-        Characteristic("Supply current", "idle, IREF not included", "µA", over("supply_current"), "≤ 50", x, "S1, S2"),
-        Characteristic("Amplifier phase margin", "2 pF load", "°", over("amp_phase_margin"), "≥ 55", x, "S1, S2"),
-        Characteristic("CMFB phase margin", "", "°", over("cmfb_phase_margin"), "≥ 45", x, "S1, S2"),
-        Characteristic("Start-up", "10 µs supply ramp, to 4 mV of full-scale output", "µs", over("startup"), "≤ 100", x, "S1, S2"),
-        Characteristic("Range-change settling", "1 nF / 1 MΩ inputs, 20 µs running mean, to 4 mV", "µs", over("rng_settle"),
+        characteristic("Supply current", "idle, IREF not included", "µA", over("supply_current"), "≤ 50", x, "S1, S2"),
+        characteristic("Amplifier phase margin", "2 pF load", "°", over("amp_phase_margin"), "≥ 55", x, "S1, S2"),
+        characteristic("CMFB phase margin", "", "°", over("cmfb_phase_margin"), "≥ 45", x, "S1, S2"),
+        characteristic("Start-up", "10 µs supply ramp, to 4 mV of full-scale output", "µs", over("startup"), "≤ 100", x, "S1, S2"),
+        characteristic("Range-change settling", "1 nF / 1 MΩ inputs, 20 µs running mean, to 4 mV", "µs", over("rng_settle"),
                        "≤ 50 (own)", x, "S1, S2"),
-        Characteristic("Output swing above VCM", "1.62 V", "mV", over("swing_up"), "≥ 500 (own)", x, "S1, S2"),
-        Characteristic("Output swing below VCM", "1.62 V", "mV", over("swing_down"), "≥ 500 (own)", x, "S1, S2"),
-        Characteristic("Zero-input output", "input common mode VQ ± 50 mV, both ranges", "mV",
+        characteristic("Output swing above VCM", "1.62 V", "mV", over("swing_up"), "≥ 500 (own)", x, "S1, S2"),
+        characteristic("Output swing below VCM", "1.62 V", "mV", over("swing_down"), "≥ 500 (own)", x, "S1, S2"),
+        characteristic("Zero-input output", "input common mode VQ ± 50 mV, both ranges", "mV",
                        {**over("cm_zero_lo"), **{f"{c} hi": v for c, v in over("cm_zero_hi").items()}},
                        "≤ 4 (own)", x, "S1, S2"),
     ]
     header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"]
-    return list_table(header, [line.cells for line in lines], widths=[18, 26, 7, 7, 7, 7, 12, 10, 6])
+    return list_table(header, lines, widths=[18, 26, 7, 7, 7, 7, 12, 10, 6])
 
 
 def operating_conditions():
@@ -334,12 +313,9 @@ def model_parameters():
 def model_accuracy():
     body = []
     for corner in LOCKED:
-        found = log("S1", "model", corner, "command.log")
         names = ["gain_lo", "gain_hi", "a_lo", "a_hi", "fit_worst_lo_mv", "fit_worst_hi_mv",
                  "gain_err_lo_pct", "gain_err_hi_pct", "sfdr_lo_db", "sfdr_hi_db"]
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise MeasureError(f"the model bench at {corner} printed no {', '.join(missing)}")
+        found = log("S1", "model", corner, names, "command.log")
         body.append([corner, number(found["gain_lo"], 4), number(found["gain_hi"], 4),
                      f"{number(found['a_lo'])}, {number(found['a_hi'])}",
                      f"{number(found['fit_worst_lo_mv'], 2)}, {number(found['fit_worst_hi_mv'], 2)}",
@@ -354,10 +330,7 @@ def noise_table():
     body = []
     names = ["core", "load", "amp", "replica", "bias", "source", "total"]
     for corner in LOCKED:
-        found = log("D1", "noisebreak", corner)
-        missing = [name for name in names if f"vn_{name}_nv" not in found]
-        if missing:
-            raise MeasureError(f"noisebreak at {corner} printed no {', '.join(missing)}")
+        found = log("D1", "noisebreak", corner, [f"vn_{name}_nv" for name in names])
         body.append([corner] + [number(found[f"vn_{name}_nv"]) for name in names])
     return list_table(["Corner", "Core", "Load", "Amplifier", "Replica", "Bias", "10 kΩ sources", "Total"], body)
 
@@ -386,7 +359,7 @@ def fields():
     s1, s2 = rows("S1"), rows("S2")
     verdict, area, core_text = core_report()
     worst = draw_plots()
-    tt = log("S1", "model", "tt", "command.log")
+    tt = log("S1", "model", "tt", ["a_lo", "a_hi", "rl_kohm", "tap_hi", "kp_ua"], "command.log")
     crossings = sorted({corner for found in s2.values() for corner in found})
     found = {
         "runs": list_table(["Run", "Command", "Folder", "Verdict"],

@@ -39,14 +39,32 @@ def _output(table):
     return table["v(out)"] - table["v(vcm)"]
 
 
+def grid(folder, name, extra=()):
+    """The DC grid of one range: its table, X, Y and OUT − VCM. A grid short of full scale raises."""
+    table = read(Path(folder) / f"grid_{name}.txt", ["v(xd)", "v(yd)", "v(out)", "v(vcm)", *extra])
+    x, y = table["v(xd)"], table["v(yd)"]
+    if np.max(np.abs(x)) < 0.99 * FULL_SCALE_X[name] or np.max(np.abs(y)) < 0.99 * FULL_SCALE_Y:
+        raise MeasureError(f"grid_{name}.txt does not reach full scale in X and Y")
+    return table, x, y, _output(table)
+
+
+def response(folder, name):
+    """Frequency and complex OUT − VCM of the AC sweep of one range."""
+    table = read(Path(folder) / f"ac_{name}.txt", ["frequency", "real_out", "imag_out"])
+    return table["frequency"], table["real_out"] + 1j * table["imag_out"]
+
+
+def demodulated(path):
+    """Mean of OUT − VCM over the demodulation window of a transient."""
+    table = read(path, ["time", "v(out)", "v(vcm)"])
+    return figures.mean(table["time"], _output(table), DEMOD_START, DEMOD_START + DEMOD_PERIODS / CARRIER)
+
+
 def dcgrid(folder):
-    folder, found = Path(folder), {}
+    found = {}
     for name in FULL_SCALE_X:
-        table = read(folder / f"grid_{name}.txt", ["v(xd)", "v(yd)", "v(out)", "v(vcm)", "trim_a", "trim_b"])
-        x, y = table["v(xd)"], table["v(yd)"]
-        if np.max(np.abs(x)) < 0.99 * FULL_SCALE_X[name] or np.max(np.abs(y)) < 0.99 * FULL_SCALE_Y:
-            raise MeasureError(f"grid_{name}.txt does not reach full scale in X and Y")
-        gain, offset, linearity = figures.product_fit(x, y, _output(table))
+        table, x, y, out = grid(folder, name, ["trim_a", "trim_b"])
+        gain, offset, linearity = figures.product_fit(x, y, out)
         corners = (np.abs(np.abs(x) - FULL_SCALE_X[name]) < 1e-6) & (np.abs(np.abs(y) - FULL_SCALE_Y) < 1e-6)
         found[f"gain_{name}"] = gain
         found[f"offset_{name}_mv"] = 1e3 * offset
@@ -61,10 +79,9 @@ def dcgrid(folder):
 def bandwidth(folder):
     found = {}
     for name in FULL_SCALE_X:
-        table = read(Path(folder) / f"ac_{name}.txt", ["frequency", "real_out", "imag_out"])
-        response = table["real_out"] + 1j * table["imag_out"]
-        found[f"bw_{name}_khz"] = figures.bandwidth(table["frequency"], response) / 1e3
-        found[f"gain_{name}_ac"] = abs(response[0]) / FULL_SCALE_Y
+        frequency, swept = response(folder, name)
+        found[f"bw_{name}_khz"] = figures.bandwidth(frequency, swept) / 1e3
+        found[f"gain_{name}_ac"] = abs(swept[0]) / FULL_SCALE_Y
     found["bw_khz"] = min(found["bw_lo_khz"], found["bw_hi_khz"])
     return found
 

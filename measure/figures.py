@@ -231,33 +231,23 @@ def cubic_product_fit(x, y, out):
     """Least-squares fit of out = gain*(x*y + c3*(x^3*y + x*y^3)) + offset + fy*y.
 
     Returns a dict of gain, c3, offset, fy and the largest residual (worst), in
-    the units of x, y and out. The linear fit with gain*c3 as one coefficient
-    starts scipy's least_squares, which then fits c3 itself.
+    the units of x, y and out. The fit is linear in gain, gain*c3, offset and fy.
     """
-    from scipy.optimize import least_squares
+    from scipy.linalg import lstsq
 
     x, y, out = (np.asarray(values, dtype=float) for values in (x, y, out))
     if not (x.shape == y.shape == out.shape) or x.size < 8:
         raise MeasureError("the grid needs x, y and out of one length, at least 8 points")
     if not np.all(np.isfinite(np.concatenate([x, y, out]))):
         raise MeasureError("the grid holds values that are not finite")
-    cubic = x**3 * y + x * y**3
-    basis = np.column_stack([x * y, cubic, np.ones_like(x), y])
-    if np.linalg.matrix_rank(basis) < 4:
+    basis = np.column_stack([x * y, x**3 * y + x * y**3, np.ones_like(x), y])
+    (gain, gain_c3, offset, fy), _, rank, _ = lstsq(basis, out)
+    if rank < 4:
         raise MeasureError("the grid does not span x*y, the cubic term, a constant and y")
-    (gain, gain_c3, offset, fy), *_ = np.linalg.lstsq(basis, out, rcond=None)
     if gain == 0:
         raise MeasureError("the grid shows no product, so no gain can be fitted")
-
-    def residual(parameters):
-        gain, c3, offset, fy = parameters
-        return gain * (x * y + c3 * cubic) + offset + fy * y - out
-
-    fit = least_squares(residual, [gain, gain_c3 / gain, offset, fy], x_scale="jac", xtol=1e-14, ftol=1e-14, gtol=1e-14)
-    if not fit.success:
-        raise MeasureError(f"the cubic product fit did not converge: {fit.message}")
-    gain, c3, offset, fy = fit.x
-    return {"gain": gain, "c3": c3, "offset": offset, "fy": fy, "worst": np.max(np.abs(fit.fun))}
+    worst = np.max(np.abs(basis @ np.array([gain, gain_c3, offset, fy]) - out))
+    return {"gain": gain, "c3": gain_c3 / gain, "offset": offset, "fy": fy, "worst": worst}
 
 
 # ---- spectrum --------------------------------------------------------------

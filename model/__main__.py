@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import figures
-from measure.benches import CARRIER, DEMOD_PERIODS, DEMOD_START, FULL_SCALE_X, FULL_SCALE_Y
+from measure import benches, figures
+from measure.benches import CARRIER
 from measure.wrdata import MeasureError, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,27 +87,16 @@ def operating_point(folder, name):
     return {column: float(values[0]) for column, values in table.items()}
 
 
-def demodulated(folder, filename):
-    table = read(Path(folder) / filename, ["time", "v(out)", "v(vcm)"])
-    stop = DEMOD_START + DEMOD_PERIODS / CARRIER
-    return figures.mean(table["time"], table["v(out)"] - table["v(vcm)"], DEMOD_START, stop)
-
-
 # ---- fit ---------------------------------------------------------------------
 
 def fit(folder):
     """The model's parameters and the fit's own figures from the transistor runs."""
-    folder, parameters, found = Path(folder), {}, {}
-    fitted = {}
+    parameters, found, fitted, ops = {}, {}, {}, {}
     for name in RANGES:
-        table = read(folder / f"grid_{name}.txt", ["v(xd)", "v(yd)", "v(out)", "v(vcm)"])
-        x, y = table["v(xd)"], table["v(yd)"]
-        if np.max(np.abs(x)) < 0.99 * FULL_SCALE_X[name] or np.max(np.abs(y)) < 0.99 * FULL_SCALE_Y:
-            raise MeasureError(f"grid_{name}.txt does not reach full scale in X and Y")
-        fitted[name] = figures.cubic_product_fit(x, y, table["v(out)"] - table["v(vcm)"])
-        ac = read(folder / f"ac_{name}.txt", ["frequency", "real_out", "imag_out"])
-        pole = figures.bandwidth(ac["frequency"], ac["real_out"] + 1j * ac["imag_out"])
-        op = operating_point(folder, name)
+        _, x, y, out = benches.grid(folder, name)
+        fitted[name] = figures.cubic_product_fit(x, y, out)
+        pole = figures.bandwidth(*benches.response(folder, name))
+        op = ops[name] = operating_point(folder, name)
         parameters.update({f"c3_{name}": fitted[name]["c3"], f"voff_{name}": fitted[name]["offset"],
                            f"fy_{name}": fitted[name]["fy"], f"fp_{name}": pole,
                            f"vq_{name}": op["v(vq)"], f"vgg_{name}": op["v(xdut.vg)"], f"idd_{name}": op["idd"]})
@@ -118,7 +107,7 @@ def fit(folder):
 
     # K, K_T and V_T are the devices' own, taken in lo. R_L then carries the
     # lo gain, and the hi tap ratio the hi gain.
-    op = operating_point(folder, "lo")
+    op = ops["lo"]
     kp, kt = square_law(op)
     vt = op["vth_triode"]
     a = {name: degeneration(kp, kt, parameters[f"vq_{name}"], parameters[f"vgg_{name}"], vt) for name in RANGES}
@@ -149,8 +138,8 @@ def compare(folder):
     """Demodulated output of model against transistors, in percent, each range."""
     found = {}
     for name in RANGES:
-        transistors = demodulated(folder, f"demod_{name}.txt")
-        model = demodulated(Path(folder) / "model", f"demod_{name}.txt")
+        transistors = benches.demodulated(Path(folder) / f"demod_{name}.txt")
+        model = benches.demodulated(Path(folder) / "model" / f"demod_{name}.txt")
         if transistors == 0:
             raise MeasureError(f"the transistors' {name} demodulated output is zero")
         found[f"demod_{name}_mv"] = 1e3 * transistors

@@ -16,7 +16,7 @@ from measure.wrdata import MeasureError  # noqa: E402
 @pytest.mark.parametrize("by_corner", [{"tt": 2.0, "slow_cold": 3.0, "fast_hot": 1.0},
                                        {"fast_hot": 3.0, "tt": 2.0, "slow_cold": 1.0}])
 def test_characteristic_spans_every_corner(by_corner):
-    cells = datasheet.Characteristic("gain", "", "/V", by_corner, "", "model", "S1").cells
+    cells = datasheet.characteristic("gain", "", "/V", by_corner, "", "model", "S1")
     assert cells[2:5] == ["1", "2", "3"]
 
 
