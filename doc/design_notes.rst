@@ -252,7 +252,9 @@ while the fitted gains of the transistors (20.08 and 10.22 /V) fall under 2 % be
 the string's factor of two. The model's gain is exact either way, because R_L and the tap
 are fitted to the transistors' gains, and the range ratio of the transistors holds
 1.97 to 1.98. The A of the formula should not be read as the A of the pairs
-(1 + 2·V_s/V_ov from the replica's source voltage), which was not computed.
+(1 + 2·V_s/V_ov from the replica's source voltage), which was not computed. The
+figures come from the model bench at tt in ``signoff run signoff/godquar.toml``
+(model fitted to the transistors with the core extracted).
 
 21. Supply rejection at the carrier
 -----------------------------------
@@ -261,8 +263,10 @@ The first supply-rejection testbench printed 72.7 dB at 1 kHz and 39.8 dB at 50 
 slow_cold, against an expected 58 dB and 26 dB. It divided the response from VDD by
 the gain from X (5 V/V at slow_cold with Y at full scale), while the expected
 figures are the plain attenuation from VDD to OUT − VCM. The testbench now prints both,
-and the attenuation read 58.7 dB and 25.8 dB there. A scratch transient with 20 mV of
-50 kHz ripple on VDD gave the same attenuation as the AC sweep.
+and the attenuation read 58.7 dB and 25.8 dB there (``signoff sim
+sim/godquar_sim.toml psrr --corner slow_cold``, core extracted). A scratch transient
+with 20 mV of 50 kHz ripple on VDD gave the same attenuation as the AC sweep
+(schematic).
 
 25.8 dB at the carrier frequency was too little, and the path was the Miller branch.
 D2 must follow VDD to keep the output pfet's current, while the loop holds OUT still,
@@ -274,19 +278,27 @@ scratch variants. A copy of the compensation branch (2 × 390 um res_high_po_0p6
 an 11 by 11 um MIM) from D1 to VSS now draws the same current from the mirror diode,
 and the mirror delivers it to D2. The attenuation at 50 kHz rose to 53.0, 50.5 and
 53.2 dB at tt, slow_cold and fast_hot (65.4 dB at 1 kHz at slow_cold), with bandwidth,
-phase margins, demodulated output and start-up within 1 % of their values before.
+phase margins, demodulated output and start-up within 1 % of their values before
+(``signoff sim sim/godquar_sim.toml psrr stability bandwidth --corner
+tt,slow_cold,fast_hot``, core extracted, and the same testbenches with demod and
+startup on the schematic).
 The range-change settling at fs, 1.98 V, 70 C moved from 19 to 22 us, because the
-running mean now overshoots by 4.1 mV against 3.9 mV, just past the 4 mV band. At
+running mean now overshoots by 4.1 mV against 3.9 mV, just past the 4 mV band
+(``signoff run signoff/godquar_crossings.toml`` and ``signoff sim
+signoff/godquar_crossings.toml rangestep --corner fs_hot_high_vdd`` with the earlier
+amplifier, core extracted). At
 sf, 1.62 V, 0 C it reaches only 41.9 dB on the schematic, because the output pfet's
 finite gain leaves D1 − D2 following the supply and the amplifier then drives a
-difference onto the nodes.
+difference onto the nodes. The extracted core gives the same 41.9 dB there in the
+psrr run of ``make datasheet``.
 
 22. Noise breakdown
 -------------------
 
-The noisebreak testbench splits the 397 nV/√Hz X-referred at tt (lo, 50 kHz) into
-the core (280 nV/√Hz), the load (245), the amplifier (137) and the bias (22), with
-18 nV/√Hz from the 10 kΩ testbench sources. In a scratch regrouping of its raw file,
+The noisebreak testbench (``signoff sim sim/godquar_sim.toml noisebreak --corner
+tt``, core extracted, schematic within 0.05 nV/√Hz) splits the 397 nV/√Hz
+X-referred at tt (lo, 50 kHz) into the core (280 nV/√Hz), the load (245), the
+amplifier (137) and the bias (22), with 18 nV/√Hz from the 10 kΩ testbench sources. In a scratch regrouping of its raw file,
 the triode degeneration devices of the core gave more than the squaring devices (218
 against 175 nV/√Hz), and within the load the res_high_po degeneration of the sources
 gave 181, the trims 119, the source pfets 99 and the string 55 nV/√Hz. The stretch row

@@ -91,7 +91,8 @@ simulation results.
        transient.
      - model bench (``python3 -m model``), row model_gain at tt, slow_cold and
        fast_hot in ``signoff run signoff/godquar.toml``. It compares the demodulated
-       output of model and transistors in both ranges and reads −0.06 to −0.07 %
+       output of the model and of the transistors (core extracted) in both ranges
+       and reads −0.06 to −0.07 %
 
 2. Second review
 ----------------

@@ -110,16 +110,19 @@ and maximum over the corners, the plots, the application notes and the model. It
 written by `make datasheet` from the runs made in that target.
 
 The Verilog-A model (`model/godquar.va`) is fitted by the model bench to the
-transistors at each corner, with the core extracted. Its demodulated output differs
-from the transistors' by −0.06 to −0.07 % at the locked corners, in both ranges. On a
+transistors at each corner, with the core extracted. In the run above its
+demodulated output differs from the transistors' by −0.06 to −0.07 % at the locked
+corners, in both ranges. On a
 20 ms demodulated record of a 1 kHz envelope on the 50 kHz carrier it gives an SFDR
 of 54.1 dB (slow_cold, hi) to 86.7 dB (fast_hot, lo). The fitted-gain rows hold the
 model's gain at each corner within 5 % of its characterised value (at tt, of the
 design gain), so that a change of the load or the core moves a figure of the model.
 
 The stretch noise row is missed. At tt the core gives 280 nV/√Hz of the 397 nV/√Hz
-(the triode devices more than the squaring devices) and the load 245 nV/√Hz (its
-source degeneration resistors first), from the noisebreak testbench.
+(the triode devices more than the squaring devices) and the load 244 nV/√Hz (its
+source degeneration resistors first). These figures come from the noisebreak
+testbench as `make datasheet` runs it (`signoff sim sim/godquar_sim.toml noisebreak
+--corner tt`, core extracted).
 
 ## 3. Set-up
 
@@ -205,7 +208,9 @@ The channel draws 45.8 uA from VDD at tt, and IREF adds 1 uA from the reference,
 46.8 uA in all. The X-referred noise is 397 nV/√Hz at 50 kHz. Supply ripple reaches
 OUT − VCM attenuated by 62.6 to 67.3 dB at 1 kHz and by 49.9 to 53.4 dB at 50 kHz at
 the locked and crossing corners, except at sf, 1.62 V, 0 C, where the 50 kHz figure
-is 41.9 dB (psrr testbench, core extracted). A replica of the Miller branch on the
+is 41.9 dB. These figures come from the psrr testbench as `make datasheet` runs it
+(`signoff sim sim/godquar_sim.toml psrr` at the locked and the crossing corners,
+core extracted). A replica of the Miller branch on the
 amplifier's mirror diode keeps the supply current of the compensation capacitor out
 of the first stage.
 
