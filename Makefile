@@ -7,7 +7,6 @@ VDD        ?= 1.8
 RANGE      ?= lo
 SEED       ?= 7
 SAMPLES    ?= 30
-PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 JOBS       ?= $(shell nproc)
 
@@ -33,6 +32,21 @@ range_hi                  := 1
 
 .PHONY: condition sim mc test layout extract pex-sim corners model datasheet
 
+# ---- Python environment --------------------------------------------------------
+# Every Python step, the testbenches' measurement scripts among them, runs from
+# .venv, which the first target that needs it builds from requirements.txt.
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+BASE_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+$(VENV)/installed: requirements.txt
+	test -n "$(BASE_PYTHON)" || { echo "make: no python3 to build $(VENV) from" >&2; exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # The configuration of make sim holds no rows, so it fails only on a failed run.
 # make sim takes every block from its schematic, make pex-sim the core from its
 # extraction.
@@ -42,26 +56,26 @@ condition:
 	@test -n "$(corner_$(CORNER))" || { echo "make: CORNER is tt, ss, ff or a crossing corner of $(SIM)" >&2; exit 2; }
 	@test -n "$(range_$(RANGE))" || { echo "make: RANGE is lo or hi" >&2; exit 2; }
 
-sim: condition $(OSDI)
+sim: condition $(OSDI) $(VENV)/installed
 	signoff sim $(SIM) demod dcgrid bandwidth $(CONDITION) --schematic --out build/sim
 
-pex-sim: condition layout $(OSDI)
+pex-sim: condition layout $(OSDI) $(VENV)/installed
 	signoff sim $(SIM) demod dcgrid bandwidth $(CONDITION) --out build/pex-sim
 
 # The mismatch testbench at tt for SAMPLES samples drawn from SEED, with the core
 # from its extraction, then each sample's figures and their spread.
-mc: layout $(OSDI)
+mc: layout $(OSDI) $(VENV)/installed
 	signoff sim $(SIM) mismatch --corner tt --samples $(SAMPLES) --seed $(SEED) --out build/mc/$(SEED) -j $(JOBS)
 	$(PYTHON) -m measure.samples build/mc/$(SEED)/spec/mismatch --samples $(SAMPLES)
 
-test: layout $(OSDI)
+test: layout $(OSDI) $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	status=0; for config in $(CORE) $(CONFIG) $(CROSSINGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # Corner tables of the last make test, for doc/corners.rst.
-corners:
+corners: $(VENV)/installed
 	$(PYTHON) doc/corner_table.py build/signoff/godquar/spec "signoff run $(CONFIG)" \
 	    build/signoff/godquar_crossings/spec "signoff run $(CROSSINGS)" > doc/corners.rst
 
@@ -82,7 +96,7 @@ $(OSDI): model/godquar.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-model: condition layout $(OSDI)
+model: condition layout $(OSDI) $(VENV)/installed
 	rm -rf build/model/run
 	signoff sim $(SIM) model $(CONDITION) --out build/model/run
 	@cat build/model/run/spec/model/*/command.log build/model/run/spec/model/*/model/godquar_fit.spice
@@ -90,7 +104,7 @@ model: condition layout $(OSDI)
 # ---- datasheet -----------------------------------------------------------------
 # doc/datasheet.rst and its plots come from the runs made here: the three
 # sign-off runs and the datasheet testbenches at the locked corners.
-datasheet: layout $(OSDI)
+datasheet: layout $(OSDI) $(VENV)/installed
 	for config in $(CORE) $(CONFIG) $(CROSSINGS); do signoff run $$config -j $(JOBS) || exit 1; done
 	signoff sim $(SIM) psrr noisebreak harmonics --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/datasheet/benches
 	signoff sim $(SIM) psrr --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/datasheet/psrr_crossings
