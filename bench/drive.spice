@@ -28,4 +28,7 @@ ryp      yps    yp     10k
 ryn      yns    yn     10k
 
 * ---- ADC sampling capacitor ------------------------------------------------
-cadc     out    0      2p
+* cload is the ADC's capacitance on OUT: its wiring alone while it converts,
+* the sampling capacitor with routing while it acquires.
+.param cload=2p
+cadc     out    0      {cload}
