@@ -25,6 +25,7 @@ RANGESTEP_HOLD = 200e-6
 CM_OFFSETS = {"below": -0.05, "nominal": 0.0, "above": 0.05}
 SWING_WINDOW = 0.5
 PSRR_FREQUENCIES = {"1k": 1e3, "50k": 50e3}
+PSRR_SWEEP_TOP = 10e6
 NOISE_FREQUENCY = 50e3
 NOISE_BLOCKS = {"xcore": "core", "xload": "load", "xamp": "amp", "xrep": "replica", "xbias": "bias"}
 NOISE_SOURCES = ("rxp", "rxn", "ryp", "ryn", "rvcm", "rrng")
@@ -132,7 +133,15 @@ def stability(folder):
             found[f"{loop}_pm_{condition}_deg"] = margin
             found[f"{loop}_ugf_{condition}_khz"] = crossing / 1e3
             margins.append(margin)
+            if loop == "amp":
+                gain, _, reached = figures.gain_margin(voltage["frequency"], loop_gain)
+                found[f"amp_gm_{condition}_db"] = gain
+                found[f"amp_gm_{condition}_bound"] = 0 if reached else 1
         found[f"{loop}_pm_deg"] = min(margins)
+    # A bound of 1 marks a phase that never reached -180 degrees within the sweep,
+    # so that its gain margin is only |T| at the sweep's end.
+    found["amp_gm_db"] = min(found[f"amp_gm_{condition}_db"] for condition in ("idle", "high", "low"))
+    found["amp_gm_bound"] = max(found[f"amp_gm_{condition}_bound"] for condition in ("idle", "high", "low"))
     return found
 
 
@@ -213,6 +222,12 @@ def psrr(folder):
         for label, frequency in PSRR_FREQUENCIES.items():
             found[f"{prefix}_{label}_db"] = figures.at_frequency(table["frequency"], rejection, frequency)
             found[f"{prefix}_out_{label}_db"] = figures.at_frequency(table["frequency"], attenuation, frequency)
+        found[f"{prefix}_out_1m_db"] = figures.at_frequency(table["frequency"], attenuation, 1e6)
+        if table["frequency"][-1] < 0.999 * PSRR_SWEEP_TOP:
+            raise MeasureError(f"psrr_{name}.txt stops at {table['frequency'][-1]:.3g} Hz, short of {PSRR_SWEEP_TOP:.3g} Hz")
+        worst = np.argmin(attenuation)
+        found[f"{prefix}_out_min_db"] = attenuation[worst]
+        found[f"{prefix}_out_min_khz"] = table["frequency"][worst] / 1e3
     return found
 
 

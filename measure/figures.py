@@ -114,19 +114,19 @@ def double_injection(voltage_driver, voltage_load, probe_current):
     return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
-def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees and unity-gain frequency of a loop gain T (T > 0 at DC).
+def _loop_phase(frequency, loop_gain):
+    """Magnitude and phase in degrees, unwrapped from the lowest frequency, of a loop gain T (T > 0 at DC).
 
-    The phase is unwrapped from the lowest frequency. A loop gain that starts below 1,
-    never falls below 1, or starts with the sign of positive feedback raises MeasureError.
+    A garbled sweep, or a loop gain that starts with the sign of positive feedback,
+    raises MeasureError.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     magnitude = np.abs(loop_gain)
     if frequency.size < 2 or magnitude.shape != frequency.shape or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("a phase margin needs a rising frequency sweep and one loop gain a point")
-    if magnitude[0] <= 1:
-        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so there is no crossover")
+        raise MeasureError("a loop margin needs a rising frequency sweep and one loop gain a point")
+    if not np.all(np.isfinite(loop_gain)) or np.any(magnitude == 0):
+        raise MeasureError("the loop gain holds zero or values that are not finite")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
 
     # A dominant pole below the first point leaves up to 90 degrees of lag there,
@@ -135,15 +135,53 @@ def phase_margin(frequency, loop_gain):
     falling = magnitude[1] < magnitude[0]
     if not (-45 <= phase[0] <= 45 or (-135 <= phase[0] < -45 and falling)):
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees: positive feedback or a reversed probe")
+    return frequency, magnitude, phase
+
+
+def _crossing(frequency, curve, level, index):
+    """Share of the step from index - 1 to index at which curve meets level, and its frequency."""
+    share = (curve[index - 1] - level) / (curve[index - 1] - curve[index])
+    return share, 10 ** (np.log10(frequency[index - 1]) + share * np.log10(frequency[index] / frequency[index - 1]))
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain T (T > 0 at DC).
+
+    The phase is unwrapped from the lowest frequency. A loop gain that starts below 1,
+    never falls below 1, or starts with the sign of positive feedback raises MeasureError.
+    """
+    frequency, magnitude, phase = _loop_phase(frequency, loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so there is no crossover")
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
         raise MeasureError(f"the loop gain is still above 1 at {frequency[-1]:.3g} Hz")
-    index = below[0]
-    low, high = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
-    share = low / (low - high)
-    crossing = 10 ** (np.log10(frequency[index - 1]) + share * np.log10(frequency[index] / frequency[index - 1]))
-    phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    share, crossing = _crossing(frequency, np.log10(magnitude), 0.0, below[0])
+    phase_at = phase[below[0] - 1] + share * (phase[below[0]] - phase[below[0] - 1])
     return 180 + phase_at, crossing
+
+
+def gain_margin(frequency, loop_gain):
+    """Gain margin in dB of a loop gain T (T > 0 at DC), and where it is taken.
+
+    The margin is -20*log10|T| where the unwrapped phase passes -180 degrees (or
+    -540 and so on); with several such crossings the smallest margin counts.
+    Returns (margin, frequency, reached). A phase that never reaches -180 degrees
+    within the sweep gives reached = False and the margin at the last point, which
+    is then only a bound that holds while |T| keeps falling beyond the sweep.
+    """
+    frequency, magnitude, phase = _loop_phase(frequency, loop_gain)
+    decibels = 20 * np.log10(magnitude)
+    margins = []
+    for level in -180 - 360 * np.arange(int(max(0, np.floor((-180 - np.min(phase)) / 360)) + 1)):
+        above = phase > level
+        for index in np.nonzero(above[:-1] & ~above[1:])[0] + 1:
+            share, crossing = _crossing(frequency, phase, level, index)
+            margins.append((-(decibels[index - 1] + share * (decibels[index] - decibels[index - 1])), crossing))
+    if not margins:
+        return -decibels[-1], frequency[-1], False
+    margin, crossing = min(margins)
+    return margin, crossing, True
 
 
 # ---- time domain -----------------------------------------------------------

@@ -54,6 +54,38 @@ def test_psrr_fails_on_a_missing_run(tmp_path):
         benches.psrr(tmp_path)
 
 
+
+def write_peaking(folder, name, peak, centre=10 ** 6.5, quality=2.0):
+    frequency = np.logspace(0, 7, 141)
+    ratio = 1j * frequency / centre
+    from_vdd = peak / quality * ratio / (1 + ratio / quality + ratio**2)
+    write(folder / f"psrr_{name}.txt", {"frequency": frequency, "real_x": 0 * frequency + 4, "imag_x": 0 * frequency,
+                                        "real_vdd": from_vdd.real, "imag_vdd": from_vdd.imag})
+    return lambda at: -20 * np.log10(abs(peak / quality * (1j * at / centre) / (1 + 1j * at / centre / quality - (at / centre) ** 2)))
+
+
+@pytest.mark.parametrize("lo_peak, hi_peak", [(0.8, 1.6), (1.6, 0.8)])
+def test_psrr_finds_the_supply_peaking(tmp_path, lo_peak, hi_peak):
+    lo = write_peaking(tmp_path, "lo", lo_peak)
+    hi = write_peaking(tmp_path, "hi", hi_peak)
+    found = benches.psrr(tmp_path)
+    assert found["psrr_out_min_db"] == pytest.approx(-20 * np.log10(lo_peak), abs=0.01)
+    assert found["psrr_hi_out_min_db"] == pytest.approx(-20 * np.log10(hi_peak), abs=0.01)
+    assert found["psrr_out_min_khz"] == pytest.approx(10 ** 3.5, rel=1e-3)
+    assert found["psrr_out_1m_db"] == pytest.approx(lo(1e6), abs=0.05)
+    assert found["psrr_hi_out_1m_db"] == pytest.approx(hi(1e6), abs=0.05)
+    assert (found["psrr_hi_out_min_db"] < 0) == (hi_peak > 1)
+
+
+def test_psrr_sweep_short_of_10_mhz_fails(tmp_path):
+    write_psrr(tmp_path, "lo", 4, 4e-4)
+    frequency = np.logspace(0, 6.5, 131)
+    write(tmp_path / "psrr_hi.txt", {"frequency": frequency, "real_x": 0 * frequency + 2, "imag_x": 0 * frequency,
+                                     "real_vdd": 0 * frequency + 1e-3, "imag_vdd": 0 * frequency})
+    with pytest.raises(MeasureError, match="short of"):
+        benches.psrr(tmp_path)
+
+
 # ---- noise breakdown ---------------------------------------------------------
 
 GAIN = 4.0

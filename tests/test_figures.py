@@ -156,6 +156,62 @@ def test_phase_margin_needs_a_crossover():
         figures.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e3))
 
 
+
+def delayed_two_poles(frequency, delay):
+    s = 2j * np.pi * frequency
+    return 1e3 / (1 + s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 1e6)) * np.exp(-s * delay)
+
+
+def test_gain_margin_of_two_poles_and_a_delay():
+    frequency = np.logspace(1, 9, 801)
+    delay = 50e-9
+    low, high = 1e5, 1e8
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        lag = np.arctan(middle / 1e3) + np.arctan(middle / 1e6) + 2 * np.pi * middle * delay
+        low, high = (middle, high) if lag < np.pi else (low, middle)
+    expected = -20 * np.log10(np.abs(delayed_two_poles(np.array([low]), delay)[0]))
+    margin, crossing, reached = figures.gain_margin(frequency, delayed_two_poles(frequency, delay))
+    assert reached
+    assert crossing == pytest.approx(low, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.1)
+    assert 10 < margin < 20
+
+
+def test_gain_margin_without_a_crossing_is_a_bound_at_the_sweep_end():
+    frequency = np.logspace(1, 8, 701)
+    loop_gain = delayed_two_poles(frequency, 0)
+    margin, crossing, reached = figures.gain_margin(frequency, loop_gain)
+    assert not reached
+    assert crossing == frequency[-1]
+    assert margin == pytest.approx(-20 * np.log10(np.abs(loop_gain[-1])))
+
+
+@pytest.mark.parametrize("first, second", [(12.0, 20.0), (20.0, 12.0)])
+def test_gain_margin_takes_the_smaller_of_two_crossings(first, second):
+    frequency = np.logspace(3, 7, 401)
+    decade = np.log10(frequency) - 3
+    phase = np.interp(decade, [0, 1, 2, 3, 4], [0, -200, -170, -190, -250])
+    decibels = np.interp(decade, [0, 0.8, 1.0, 2.4, 2.6, 4], [40, -first, -first, -second, -second, -60])
+    margin, crossing, reached = figures.gain_margin(frequency, 10 ** (decibels / 20) * np.exp(1j * np.radians(phase)))
+    assert reached
+    assert margin == pytest.approx(min(first, second), abs=0.05)
+    assert crossing == pytest.approx(10 ** (3.9 if first < second else 5.5), rel=0.02)
+
+
+def test_gain_margin_refuses_a_garbled_sweep():
+    frequency = np.logspace(1, 9, 81)
+    loop_gain = delayed_two_poles(frequency, 50e-9)
+    with pytest.raises(MeasureError):
+        figures.gain_margin(frequency[::-1], loop_gain)
+    with pytest.raises(MeasureError):
+        figures.gain_margin(frequency, loop_gain[:-1])
+    garbled = loop_gain.copy()
+    garbled[40] = np.nan
+    with pytest.raises(MeasureError):
+        figures.gain_margin(frequency, garbled)
+
+
 # ---- time domain -------------------------------------------------------------
 
 def uneven_time(stop, count=4000, seed=3):
