@@ -33,6 +33,10 @@ HARMONICS = (1, 3, 5, 7)
 HARMONIC_START, HARMONIC_PERIODS = 40e-6, 4
 # A mean below 1 uV is reported at 1 uV, so that no ratio is taken of numerical noise.
 HARMONIC_FLOOR = 1e-6
+KICKBACK_CASES = ("high_vss", "high_vdd", "low_vss", "low_vdd")
+KICKBACK_TOLERANCE = 1e-3 * figures.FULL_SCALE_OUT
+KICKBACK_FIRST = 2
+KICKBACK_LEAD = 10e-9
 
 
 def _output(table):
@@ -299,6 +303,35 @@ def harmonics(folder):
     return found
 
 
+def kickback(folder):
+    """Error of OUT at the end of each acquisition, and its settling, against OUT at rest.
+
+    The first two acquisitions, which follow the operating point, are left out.
+    OUT rests at its value 10 ns before each connection.
+    """
+    found, errors, settles = {}, [], []
+    for case in KICKBACK_CASES:
+        table = read(Path(folder) / f"kickback_{case}.txt", ["time", "v(out)", "v(acquire)"])
+        time, out = table["time"], table["v(out)"]
+        starts, stops = figures.intervals(time, table["v(acquire)"], 0.5)
+        if starts.size <= KICKBACK_FIRST:
+            raise MeasureError(f"kickback_{case}.txt holds {starts.size} acquisitions, more than {KICKBACK_FIRST} needed")
+        case_errors, case_settles, shifts = [], [], []
+        for start, stop in zip(starts[KICKBACK_FIRST:], stops[KICKBACK_FIRST:]):
+            error, settle = figures.acquisition(time, out, start, stop, start - KICKBACK_LEAD, KICKBACK_TOLERANCE)
+            case_errors.append(abs(error))
+            case_settles.append(settle)
+            shifts.append(abs(np.interp(start - KICKBACK_LEAD, time, out) - out[0]))
+        found[f"kickback_{case}_mv"] = 1e3 * max(case_errors)
+        found[f"kickback_{case}_settle_us"] = 1e6 * max(case_settles)
+        found[f"kickback_{case}_rest_shift_mv"] = 1e3 * max(shifts)
+        errors += case_errors
+        settles += case_settles
+    found["kickback_mv"] = 1e3 * max(errors)
+    found["kickback_settle_us"] = 1e6 * max(settles)
+    return found
+
+
 BENCHES = {"dcgrid": dcgrid, "bandwidth": bandwidth, "demod": demod, "mismatch": mismatch,
            "startup": startup, "stability": stability, "cmoffset": cmoffset, "rangestep": rangestep,
-           "swing": swing, "psrr": psrr, "noisebreak": noisebreak, "harmonics": harmonics}
+           "swing": swing, "psrr": psrr, "noisebreak": noisebreak, "harmonics": harmonics, "kickback": kickback}

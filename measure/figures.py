@@ -225,6 +225,43 @@ def edges(time, values, threshold):
     return moments[upward], moments[~upward]
 
 
+def intervals(time, control, threshold):
+    """Start and end of every interval in which control is above threshold.
+
+    Control must start and end below threshold, so every interval is whole.
+    """
+    rising, falling = edges(time, control, threshold)
+    if rising.size == 0:
+        raise MeasureError("the control never rises above its threshold")
+    if rising.size != falling.size or np.any(falling <= rising) or np.any(rising[1:] <= falling[:-1]):
+        raise MeasureError(f"the control rises {rising.size} and falls {falling.size} times, not in whole intervals")
+    return rising, falling
+
+
+def acquisition(time, values, start, stop, rest_time, tolerance):
+    """Error at stop and settling time after start of a waveform against its value at rest_time.
+
+    The settling time runs from start to the moment after which the waveform
+    stays within rest +- tolerance up to stop, and is infinite for a waveform
+    that ends the window outside that band.
+    """
+    grid, samples = _window(time, values, start, stop)
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if not time[0] <= rest_time <= start:
+        raise MeasureError(f"the rest point {rest_time:.6g} s is not between the run's start and {start:.6g} s")
+    rest = np.interp(rest_time, time, values)
+    distance = np.abs(samples - rest) - tolerance
+    error = samples[-1] - rest
+    if distance[-1] > 0:
+        return error, np.inf
+    outside = np.nonzero(distance > 0)[0]
+    if outside.size == 0:
+        return error, 0.0
+    last = outside[-1]
+    share = distance[last] / (distance[last] - distance[last + 1])
+    return error, grid[last] + share * (grid[last + 1] - grid[last]) - start
+
+
 # ---- model fit -------------------------------------------------------------
 
 def cubic_product_fit(x, y, out):

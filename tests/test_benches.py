@@ -290,3 +290,92 @@ def test_swing_that_stops_short_of_the_window_fails(tmp_path):
                                       "v(vcm)": 0.9 + np.zeros(5), "sensed": np.linspace(0.6, 0.7, 5)})
     with pytest.raises(MeasureError):
         benches.swing(tmp_path)
+
+
+def write_kickback(folder, case, amplitude, tau, early=None, drift=0.0):
+    """Six acquisitions of 2 us every 20 us, each an exponential of OUT about its rest.
+
+    early replaces the amplitude and tau of the first two acquisitions, and
+    drift moves the rest by that much after the first one.
+    """
+    step = 5e-9
+    time = np.arange(0, 121e-6 + step / 2, step)
+    control = np.zeros_like(time)
+    rest = 0.48 + drift * (time > 30e-6)
+    out = rest.copy()
+    for number in range(6):
+        start, stop = 18e-6 + 20e-6 * number, 20e-6 + 20e-6 * number
+        control = np.maximum(control, np.clip(np.minimum(time - start, stop - time) / step + 0.5, 0, 1))
+        size, constant = early if early and number < 2 else (amplitude, tau)
+        inside = (time >= start) & (time <= stop)
+        out[inside] += size * np.exp(-(time[inside] - start) / constant)
+    write(folder / f"kickback_{case}.txt", {"time": time, "v(out)": out, "v(acquire)": control})
+
+
+def write_kickback_cases(folder, worst, tau=0.15e-6, **options):
+    for case in benches.KICKBACK_CASES:
+        amplitude, constant = worst if case == worst_case(worst) else (0.5, tau)
+        write_kickback(folder, case, amplitude, constant, **options)
+
+
+def worst_case(worst):
+    return "low_vdd" if worst[0] > 0 else "high_vss"
+
+
+@pytest.mark.parametrize("worst", [(0.9, 0.25e-6), (-0.9, 0.25e-6)])
+def test_kickback_takes_the_worst_case(tmp_path, worst):
+    write_kickback_cases(tmp_path, worst)
+    found = benches.kickback(tmp_path)
+    case = worst_case(worst)
+    assert found["kickback_mv"] == pytest.approx(900 * np.exp(-8), rel=1e-3)
+    assert found[f"kickback_{case}_mv"] == found["kickback_mv"]
+    assert found["kickback_low_vss_mv"] == pytest.approx(500 * np.exp(-2 / 0.15), rel=1e-2)
+    assert found["kickback_settle_us"] == pytest.approx(0.25 * np.log(0.9 / 0.4e-3), rel=1e-3)
+    assert found["kickback_low_vss_settle_us"] == pytest.approx(0.15 * np.log(0.5 / 0.4e-3), rel=1e-3)
+
+
+def test_kickback_leaves_out_the_first_acquisitions(tmp_path):
+    write_kickback_cases(tmp_path, (0.9, 0.25e-6), early=(-0.9, 5e-6))
+    found = benches.kickback(tmp_path)
+    assert found["kickback_mv"] == pytest.approx(900 * np.exp(-8), rel=1e-3)
+    assert found["kickback_settle_us"] < 2
+
+
+def test_kickback_rest_is_taken_before_each_connection(tmp_path):
+    write_kickback_cases(tmp_path, (0.9, 0.25e-6), drift=5e-3)
+    found = benches.kickback(tmp_path)
+    assert found["kickback_mv"] == pytest.approx(900 * np.exp(-8), rel=1e-3)
+    assert found["kickback_high_vdd_rest_shift_mv"] == pytest.approx(5)
+
+
+def test_kickback_that_never_settles_reports_beyond_the_acquisition(tmp_path):
+    write_kickback_cases(tmp_path, (0.9, 1e-6))
+    found = benches.kickback(tmp_path)
+    assert found["kickback_mv"] == pytest.approx(900 * np.exp(-2), rel=1e-3)
+    assert found["kickback_settle_us"] > 2
+    assert found["kickback_low_vdd_settle_us"] > 2
+
+
+def test_kickback_needs_every_case(tmp_path):
+    write_kickback_cases(tmp_path, (0.9, 0.25e-6))
+    (tmp_path / "kickback_high_vdd.txt").unlink()
+    with pytest.raises(MeasureError, match="kickback_high_vdd.txt"):
+        benches.kickback(tmp_path)
+
+
+def test_kickback_needs_acquisitions_after_the_first(tmp_path):
+    write_kickback_cases(tmp_path, (0.9, 0.25e-6))
+    time = np.linspace(0, 121e-6, 1001)
+    write(tmp_path / "kickback_low_vss.txt", {"time": time, "v(out)": 0.48 + 0 * time,
+                                              "v(acquire)": ((time > 18e-6) & (time < 20e-6)).astype(float)})
+    with pytest.raises(MeasureError, match="acquisitions"):
+        benches.kickback(tmp_path)
+
+
+def test_kickback_fails_on_a_garbled_file(tmp_path):
+    write_kickback_cases(tmp_path, (0.9, 0.25e-6))
+    lines = (tmp_path / "kickback_low_vdd.txt").read_text().splitlines()
+    lines[3000] = lines[3000].replace("e-0", "x-0", 1)
+    (tmp_path / "kickback_low_vdd.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        benches.kickback(tmp_path)

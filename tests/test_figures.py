@@ -216,6 +216,55 @@ def test_edges_of_a_pulse():
     assert falling == pytest.approx([3.5e-6])
 
 
+def test_intervals_of_a_pulse_train():
+    time = np.arange(0, 12e-6, 0.5e-6)
+    control = ((time % 4e-6 > 1.2e-6) & (time % 4e-6 < 2.8e-6)).astype(float)
+    starts, stops = figures.intervals(time, control, 0.5)
+    assert starts == pytest.approx([1.25e-6, 5.25e-6, 9.25e-6])
+    assert stops == pytest.approx([2.75e-6, 6.75e-6, 10.75e-6])
+
+
+@pytest.mark.parametrize("control", [[1, 1, 0, 0, 1, 1, 0], [0, 1, 1, 0, 0, 1, 1], [0, 0, 0, 0, 0, 0, 0]])
+def test_intervals_must_be_whole(control):
+    with pytest.raises(MeasureError):
+        figures.intervals(np.arange(7) * 1e-6, np.array(control, dtype=float), 0.5)
+
+
+def settling_step(amplitude, tau, start=18e-6, stop=20e-6, rest=0.5):
+    time = np.arange(0, 21e-6, 2e-9)
+    inside = (time >= start) & (time <= stop)
+    values = rest + np.where(inside, amplitude * np.exp(-(time - start) / tau), 0)
+    return time, values
+
+
+@pytest.mark.parametrize("amplitude", [0.5, -0.5])
+def test_acquisition_of_an_exponential(amplitude):
+    time, values = settling_step(amplitude, 0.2e-6)
+    error, settle = figures.acquisition(time, values, 18e-6, 20e-6, 18e-6 - 10e-9, 0.4e-3)
+    assert error == pytest.approx(amplitude * np.exp(-10), rel=1e-3)
+    assert settle == pytest.approx(0.2e-6 * np.log(0.5 / 0.4e-3), rel=1e-3)
+
+
+def test_acquisition_that_ends_outside_the_band_never_settles():
+    time, values = settling_step(-0.5, 1e-6)
+    error, settle = figures.acquisition(time, values, 18e-6, 20e-6, 18e-6 - 10e-9, 0.4e-3)
+    assert error == pytest.approx(-0.5 * np.exp(-2), rel=1e-3)
+    assert settle == np.inf
+
+
+def test_acquisition_within_the_band_settles_at_once():
+    time, values = settling_step(0.2e-3, 0.2e-6)
+    assert figures.acquisition(time, values, 18e-6, 20e-6, 18e-6 - 10e-9, 0.4e-3)[1] == 0
+
+
+def test_acquisition_needs_its_rest_point_inside_the_run():
+    time, values = settling_step(0.5, 0.2e-6)
+    with pytest.raises(MeasureError):
+        figures.acquisition(time, values, 18e-6, 20e-6, -1e-6, 0.4e-3)
+    with pytest.raises(MeasureError):
+        figures.acquisition(time, values, 18e-6, 22e-6, 18e-6 - 10e-9, 0.4e-3)
+
+
 # ---- straight-line deviation -------------------------------------------------
 
 def test_straight_line_deviation_sees_a_bend_inside_the_window():
