@@ -3,7 +3,8 @@
 * stability.sp   amplifier and CMFB loop gains by double injection
 * ============================================================================
 * The channel is wired here as in godquar.spice, with the two loops opened
-* at their break ports: OUT to FB of the amplifier, CMO to CMG of the load.
+* at their break ports: the drive node to FB of the amplifier, CMO to CMG of
+* the load. The ADC load (cload) sits behind the isolation resistor on OUT.
 * Each loop gets a 1 V series injection and then a 1 A shunt injection.
 .include ../cells/godquar.spice
 .include drive.spice
@@ -17,7 +18,8 @@ iref     0      iref   1u
 * ---- channel with opened loops ---------------------------------------------
 xcore    xp xn yp yn vg a b 0                  godquar_core
 xload    vdd 0 a b ha hb vcm ibl ibc cmo cmg   godquar_load
-xamp     vdd 0 a b ha hb rng vcm out fb iba    godquar_amp
+xamp     vdd 0 a b ha hb rng vcm drv fb iba    godquar_amp
+xriso    drv    out    0      sky130_fd_pr__res_high_po_0p69 l=106
 xrep     vdd 0 rng ibr vq vg                   godquar_replica
 xbias    vdd 0 iref ibr ibl ibc iba            godquar_bias
 cwxp     xp     0      20f
@@ -33,8 +35,8 @@ cwvg     vg     0      20f
 cwout    out    0      20f
 
 * ---- loop probes -----------------------------------------------------------
-vampprobe  out    fb     dc 0  ac {ampv}
-iampprobe  0      out    dc 0  ac {ampi}
+vampprobe  drv    fb     dc 0  ac {ampv}
+iampprobe  0      drv    dc 0  ac {ampi}
 vcmprobe   cmo    cmg    dc 0  ac {cmv}
 icmprobe   0      cmo    dc 0  ac {cmi}
 
@@ -70,8 +72,8 @@ while index < conditions
   alterparam cmi=0
   reset
   ac dec 20 0.1 1G
-  let real_driver = real(v(out))
-  let imag_driver = imag(v(out))
+  let real_driver = real(v(drv))
+  let imag_driver = imag(v(drv))
   let real_load = real(v(fb))
   let imag_load = imag(v(fb))
   wrdata amp_voltage_{$condition}.txt real_driver imag_driver real_load imag_load

@@ -9,7 +9,12 @@
 * ---- signal path -----------------------------------------------------------
 xcore   XP XN YP YN VG A B VSS                  godquar_core
 xload   VDD VSS A B HA HB VCM IBL IBC CMG CMG   godquar_load
-xamp    VDD VSS A B HA HB RNG VCM OUT OUT IBA   godquar_amp
+xamp    VDD VSS A B HA HB RNG VCM DRV DRV IBA   godquar_amp
+
+* ---- output isolation ------------------------------------------------------
+* 50 kOhm between the amplifier's drive node and OUT keeps the ADC's 0.3 to
+* 5 pF out of the amplifier loop. It settles a 2.2 pF sample in 0.11 us.
+xriso   DRV   OUT   VSS   sky130_fd_pr__res_high_po_0p69 l=106
 
 * ---- references ------------------------------------------------------------
 xrep    VDD VSS RNG IBR VQ VG                   godquar_replica

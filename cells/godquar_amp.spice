@@ -67,9 +67,12 @@ xmpload2a D2     D1     D2S    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    n
 xmpload2b D2S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
 
 * ---- output stage ---------------------------------------------------
-* W 11.5 sets VSG equal to the mirror's at 7 uA, so D2 rests at D1
+* W 11.5 sets VSG equal to the mirror's at 7 uA, so D2 rests at D1.
+* OUT here is the drive node: the channel reaches its OUT pin through the
+* 50 kOhm isolation resistor of the top cell, and the divider senses the
+* drive node, so the ADC's capacitance stays outside the loop.
 xmpout    OUT    D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1   nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
-* Seven unit sinks give 7 uA into the 2 pF load
+* Seven unit sinks give 7 uA of class-A bias
 xmnout1   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 xmnout2   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 xmnout3   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
@@ -78,11 +81,30 @@ xmnout5   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   n
 xmnout6   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 xmnout7   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 
+* ---- sink boost -------------------------------------------------------
+* A sampling capacitor reset to VDD lifts OUT by up to 1.2 V, more than the
+* 7 uA sinks can pull back within an acquisition. A 1/10 copy of the output
+* pfet is compared with a quarter of IBA (0.25 uA). While the pfet carries
+* less than about 2.5 uA the difference flows into the BG diode, and the
+* boost device, 60 times that diode, sinks up to about 15 uA. In operation
+* the pfet carries 4.5 to 9.5 uA, BG sits near VSS and the boost device is
+* off, so it adds nothing to the loop. The diode limits the swing of BG, so
+* the boost lets go within tens of ns once the pfet conducts again.
+xmsense   SN     D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1.15 l=1   nf=1 ad=0.334 as=0.334 pd=2.88  ps=2.88
+xmsensd   SN     SN     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=4    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmsenso   BG     SN     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=4    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbref    BG     IBA    VDD    VDD    sky130_fd_pr__pfet_01v8     w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xmbclamp  BG     BG     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmboost   OUT    BG     VSS    VSS    sky130_fd_pr__nfet_01v8     w=30  l=0.5  nf=1 ad=8.7   as=8.7   pd=60.58 ps=60.58
+
 * ---- compensation ---------------------------------------------------
-* The 370 kOhm nulling resistor puts a lead zero near 2 MHz. Above about
-* 400 kOhm it resonates with the D2 node near 3 MHz.
-xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=390
-xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=390
+* Behind the isolation resistor the ADC load adds at most 20 uS to the drive
+* node, against the output pfet's 78 uS, so the output pole no longer moves
+* with the load from 0.3 to 5 pF. The 245 kOhm nulling resistor puts the lead
+* zero near 2.7 MHz, for 55 deg at 5 pF. A larger one lifts the loop gain
+* above 3 MHz (6.9 dB of gain margin at 0.3 pF, slow_cold, with 370 kOhm).
+xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=260
+xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=260
 xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 
 * ---- supply replica of the compensation ------------------------------
@@ -90,8 +112,8 @@ xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 * through the Miller branch that the first stage would supply from an input
 * error (26 dB of rejection at 50 kHz). An equal branch from D1 to VSS draws
 * that current from the mirror diode, and the mirror delivers it to D2.
-xrrep1    D1     CR1    VSS    sky130_fd_pr__res_high_po_0p69 l=390
-xrrep2    CR1    CR     VSS    sky130_fd_pr__res_high_po_0p69 l=390
+xrrep1    D1     CR1    VSS    sky130_fd_pr__res_high_po_0p69 l=260
+xrrep2    CR1    CR     VSS    sky130_fd_pr__res_high_po_0p69 l=260
 xcrep     CR     VSS           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 
 * ---- feedback divider -----------------------------------------------
