@@ -14,7 +14,7 @@ xp5   IBR  IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1
 xp6   IBR  IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * ---- squaring device replica ----------------------------------------
-* 7 diode units of 1/6 uA give 1.2 uA, 0.4 of the core squaring current
+* 15 diode units of 1/6 uA give I_D = 2.5 uA
 xp7   VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
 xp8   VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
 xp9   VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
@@ -22,16 +22,24 @@ xp10  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1
 xp11  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
 xp12  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
 xp13  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xp14  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xp15  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xp16  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xp17  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xp18  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xp19  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xp20  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xp21  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
 
-* two 5.75/12.5 halves, the core stack at 0.4 of its width
-xn1a  VQ   VQ   q1   VSS  sky130_fd_pr__nfet_01v8  w=5.75  l=12.5  nf=1  ad=1.668  as=1.668  pd=12.08  ps=12.08
-xn1b  q1   VQ   QS   VSS  sky130_fd_pr__nfet_01v8  w=5.75  l=12.5  nf=1  ad=1.668  as=1.668  pd=12.08  ps=12.08
+* same stack as a core squaring device
+xn1a  VQ   VQ   q1   VSS  sky130_fd_pr__nfet_01v8  w=11.5  l=12.5  nf=1  ad=3.335  as=3.335  pd=23.58  ps=23.58
+xn1b  q1   VQ   QS   VSS  sky130_fd_pr__nfet_01v8  w=11.5  l=12.5  nf=1  ad=3.335  as=3.335  pd=23.58  ps=23.58
 
-* four 8/12.8 triode halves in series, W/L 0.2 of a core triode for 0.2 of its current
-xn2a  QS   VG   q2   VSS  sky130_fd_pr__nfet_01v8  w=8  l=12.8  nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xn2b  q2   VG   q3   VSS  sky130_fd_pr__nfet_01v8  w=8  l=12.8  nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xn2c  q3   VG   q4   VSS  sky130_fd_pr__nfet_01v8  w=8  l=12.8  nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xn2d  q4   VG   VSS  VSS  sky130_fd_pr__nfet_01v8  w=8  l=12.8  nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* four triode halves in series, half the W/L for half the current
+xn2a  QS   VG   q2   VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xn2b  q2   VG   q3   VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xn2c  q3   VG   q4   VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xn2d  q4   VG   VSS  VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * ---- triode gate bias -----------------------------------------------
 * Four 9/2 units of 0.25 uA feed the VG diode in lo, three in hi.
