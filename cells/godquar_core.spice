@@ -38,15 +38,16 @@ xm8a  B   YN  m8   VSS  sky130_fd_pr__nfet_01v8  w=11.5  l=12.5  nf=1  ad=3.335 
 xm8b  m8  YN  S4   VSS  sky130_fd_pr__nfet_01v8  w=11.5  l=12.5  nf=1  ad=1.6675  as=3.335   pd=11.79  ps=23.58
 
 * ---- triode degeneration --------------------------------------------
-* W/L 0.94 with the lower replica VG puts A near 2.75 in lo, where the
-* core gain per unit of noise is higher. Each triode is two 24/12.8 halves.
-xm9a  S1  VG  t1   VSS  sky130_fd_pr__nfet_01v8  w=24    l=12.8  nf=1  ad=6.96    as=3.48    pd=48.58  ps=24.29
-xm9b  t1  VG  VSS  VSS  sky130_fd_pr__nfet_01v8  w=24    l=12.8  nf=1  ad=3.48    as=6.96    pd=24.29  ps=48.58
-xm10a S2  VG  t2   VSS  sky130_fd_pr__nfet_01v8  w=24    l=12.8  nf=1  ad=6.96    as=3.48    pd=48.58  ps=24.29
-xm10b t2  VG  VSS  VSS  sky130_fd_pr__nfet_01v8  w=24    l=12.8  nf=1  ad=3.48    as=6.96    pd=24.29  ps=48.58
-xm11a S3  VG  t3   VSS  sky130_fd_pr__nfet_01v8  w=24    l=12.8  nf=1  ad=6.96    as=3.48    pd=48.58  ps=24.29
-xm11b t3  VG  VSS  VSS  sky130_fd_pr__nfet_01v8  w=24    l=12.8  nf=1  ad=3.48    as=6.96    pd=24.29  ps=48.58
-xm12a S4  VG  t4   VSS  sky130_fd_pr__nfet_01v8  w=24    l=12.8  nf=1  ad=6.96    as=3.48    pd=48.58  ps=24.29
-xm12b t4  VG  VSS  VSS  sky130_fd_pr__nfet_01v8  w=24    l=12.8  nf=1  ad=3.48    as=6.96    pd=24.29  ps=48.58
+* W/L 0.625 sets A with the replica VG. Each triode is two 16/12.8 halves,
+* WL 410 um^2 (sigma(VT) 0.17 mV), because a triode moves its pair current
+* by 6 to 12 nA per mV of VT.
+xm9a  S1  VG  t1   VSS  sky130_fd_pr__nfet_01v8  w=16    l=12.8  nf=1  ad=4.64    as=2.32    pd=32.58  ps=16.29
+xm9b  t1  VG  VSS  VSS  sky130_fd_pr__nfet_01v8  w=16    l=12.8  nf=1  ad=2.32    as=4.64    pd=16.29  ps=32.58
+xm10a S2  VG  t2   VSS  sky130_fd_pr__nfet_01v8  w=16    l=12.8  nf=1  ad=4.64    as=2.32    pd=32.58  ps=16.29
+xm10b t2  VG  VSS  VSS  sky130_fd_pr__nfet_01v8  w=16    l=12.8  nf=1  ad=2.32    as=4.64    pd=16.29  ps=32.58
+xm11a S3  VG  t3   VSS  sky130_fd_pr__nfet_01v8  w=16    l=12.8  nf=1  ad=4.64    as=2.32    pd=32.58  ps=16.29
+xm11b t3  VG  VSS  VSS  sky130_fd_pr__nfet_01v8  w=16    l=12.8  nf=1  ad=2.32    as=4.64    pd=16.29  ps=32.58
+xm12a S4  VG  t4   VSS  sky130_fd_pr__nfet_01v8  w=16    l=12.8  nf=1  ad=4.64    as=2.32    pd=32.58  ps=16.29
+xm12b t4  VG  VSS  VSS  sky130_fd_pr__nfet_01v8  w=16    l=12.8  nf=1  ad=2.32    as=4.64    pd=16.29  ps=32.58
 
 .ends godquar_core

@@ -36,28 +36,28 @@ xn1a  VQ   VQ   q1   VSS  sky130_fd_pr__nfet_01v8  w=11.5  l=12.5  nf=1  ad=3.33
 xn1b  q1   VQ   QS   VSS  sky130_fd_pr__nfet_01v8  w=11.5  l=12.5  nf=1  ad=3.335  as=3.335  pd=23.58  ps=23.58
 
 * four triode halves in series, half the W/L for half the current
-xn2a  QS   VG   q2   VSS  sky130_fd_pr__nfet_01v8  w=24  l=12.8  nf=1  ad=6.96  as=6.96  pd=48.58  ps=48.58
-xn2b  q2   VG   q3   VSS  sky130_fd_pr__nfet_01v8  w=24  l=12.8  nf=1  ad=6.96  as=6.96  pd=48.58  ps=48.58
-xn2c  q3   VG   q4   VSS  sky130_fd_pr__nfet_01v8  w=24  l=12.8  nf=1  ad=6.96  as=6.96  pd=48.58  ps=48.58
-xn2d  q4   VG   VSS  VSS  sky130_fd_pr__nfet_01v8  w=24  l=12.8  nf=1  ad=6.96  as=6.96  pd=48.58  ps=48.58
+xn2a  QS   VG   q2   VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xn2b  q2   VG   q3   VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xn2c  q3   VG   q4   VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xn2d  q4   VG   VSS  VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * ---- triode gate bias -----------------------------------------------
-* 1 uA feeds the VG diode in lo, and RNG removes 1/8 of it in hi, because
-* with A_lo near 2.75 a larger step would take A_hi past the gain peak.
+* Four 9/2 units of 0.25 uA feed the VG diode in lo, three in hi.
 * The switch sits at the supply end and carries no signal. Its drop of
 * under 1 mV trims the lo current by less than 0.5%.
-xp22  VG   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=10.5  l=2  nf=1  ad=3.045  as=3.045  pd=21.58  ps=21.58
-xp23  VG   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=10.5  l=2  nf=1  ad=3.045  as=3.045  pd=21.58  ps=21.58
-xp24  VG   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=10.5  l=2  nf=1  ad=3.045  as=3.045  pd=21.58  ps=21.58
-xp25  VG   IBR  lo   VDD  sky130_fd_pr__pfet_01v8  w=4.5  l=2  nf=1  ad=1.305  as=1.305  pd=9.58  ps=9.58
+xp22  VG   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=9  l=2  nf=1  ad=2.61  as=2.61  pd=18.58  ps=18.58
+xp23  VG   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=9  l=2  nf=1  ad=2.61  as=2.61  pd=18.58  ps=18.58
+xp24  VG   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=9  l=2  nf=1  ad=2.61  as=2.61  pd=18.58  ps=18.58
+xp25  VG   IBR  lo   VDD  sky130_fd_pr__pfet_01v8  w=9  l=2  nf=1  ad=2.61  as=2.61  pd=18.58  ps=18.58
 xp26  lo   RNG  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* Diode is four 10/20 segments (W/L 1/8), long so that VG tracks the
-* triode threshold over corners.
-xn3   VG   VG   g1   VSS  sky130_fd_pr__nfet_01v8  w=10  l=20  nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xn4   g1   VG   g2   VSS  sky130_fd_pr__nfet_01v8  w=10  l=20  nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xn5   g2   VG   g3   VSS  sky130_fd_pr__nfet_01v8  w=10  l=20  nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xn6   g3   VG   VSS  VSS  sky130_fd_pr__nfet_01v8  w=10  l=20  nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58
+* Diode is four 5/20 segments (W/L 1/16), long and close to the triode
+* width, so that VG tracks the triode threshold and A holds within 1%
+* over corners.
+xn3   VG   VG   g1   VSS  sky130_fd_pr__nfet_01v8  w=5  l=20  nf=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xn4   g1   VG   g2   VSS  sky130_fd_pr__nfet_01v8  w=5  l=20  nf=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xn5   g2   VG   g3   VSS  sky130_fd_pr__nfet_01v8  w=5  l=20  nf=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xn6   g3   VG   VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=20  nf=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
 
 * ---- estimated wire load --------------------------------------------
 cwvq  VQ   VSS  200f
