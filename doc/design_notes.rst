@@ -303,8 +303,8 @@ the triode degeneration devices of the core gave more than the squaring devices 
 against 175 nV/√Hz), and within the load the res_high_po degeneration of the sources
 gave 181, the trims 119, the source pfets 99 and the string 55 nV/√Hz. The stretch row
 of 150 nV/√Hz therefore needs less noise from the triode devices and from the load's
-degeneration first. It was not attempted, because the plan does not expect it at
-50 µA.
+degeneration first. Three attempts within the supply row are recorded in Godquar
+X-referred noise, section 3, and none comes near the row (note 24).
 
 23. Shelf in the channel response
 ---------------------------------
@@ -330,3 +330,19 @@ hi would fall from 493 to 457 kHz on the schematic, which leaves too little abov
 400 kHz row once the core is extracted and the crossings are run, so the compensation
 is kept. These figures come from scratch testbenches built on the bandwidth and
 stability benches, with the core from its schematic unless named.
+
+24. Noise attempts
+------------------
+
+Three changes aimed at the stretch noise row were simulated with every block on its
+schematic and then withdrawn (Godquar X-referred noise, section 3). Widening the
+load sources' degeneration to a 0.24 V drop on the 2 × 15.7 um stacks, and then on
+500/(2 × 10) um stacks, took their drain headroom, and linearity_hi read 2.17 % at
+slow_cold (dcgrid). Stacks of 700/(2 × 8) um, deep in weak inversion, gave 1.59 %
+there and the noise fell only from 396.9 to 384.2 nV/√Hz. Moving A_lo from 2.35 to
+2.75 with a lower VG needed the range step of VG cut from 1/4 to 1/8 to hold the
+range ratio. A_hi then sits closer to A_lo, and the hi range failed two rows at
+slow_cold, with linearity_hi at 2.39 % and cm_fs_shift_hi at 48.6 mV (dcgrid,
+cmoffset), so this change was not carried further.
+Cutting the VQ replica to 7.5 units to feed a core 1.25 times wider drew 50.9 uA at
+tt (supply), so it was cut to 7 units (48.0 uA, 353.8 nV/√Hz).
