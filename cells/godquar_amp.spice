@@ -67,35 +67,23 @@ xmpload2a D2     D1     D2S    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    n
 xmpload2b D2S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
 
 * ---- output stage ---------------------------------------------------
-* W 11.5 sets VSG equal to the mirror's at 7 uA, so D2 rests at D1.
-* OUT here is the drive node: the channel reaches its OUT pin through the
-* 50 kOhm isolation resistor of the top cell, and the divider senses the
-* drive node, so the ADC's capacitance stays outside the loop.
-xmpout    OUT    D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1   nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
-* Seven unit sinks give 7 uA of class-A bias
-xmnout1   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmnout2   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmnout3   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmnout4   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmnout5   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmnout6   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmnout7   OUT    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=10   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
-
-* ---- sink boost -------------------------------------------------------
-* A sampling capacitor reset to VDD lifts OUT by up to 1.2 V, more than the
-* 7 uA sinks can pull back within an acquisition. A 1/10 copy of the output
-* pfet is compared with a quarter of IBA (0.25 uA). While the pfet carries
-* less than about 2.5 uA the difference flows into the BG diode, and the
-* boost device, 60 times that diode, sinks up to about 15 uA. In operation
-* the pfet carries 4.5 to 9.5 uA, BG sits near VSS and the boost device is
-* off, so it adds nothing to the loop. The diode limits the swing of BG, so
-* the boost lets go within tens of ns once the pfet conducts again.
-xmsense   SN     D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1.15 l=1   nf=1 ad=0.334 as=0.334 pd=2.88  ps=2.88
-xmsensd   SN     SN     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=4    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmsenso   BG     SN     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=4    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbref    BG     IBA    VDD    VDD    sky130_fd_pr__pfet_01v8     w=5   l=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xmbclamp  BG     BG     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmboost   OUT    BG     VSS    VSS    sky130_fd_pr__nfet_01v8     w=30  l=0.5  nf=1 ad=8.7   as=8.7   pd=60.58 ps=60.58
+xmpout    OUT    D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=11.5  l=1  nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmnout    OUT    NG     VSS    VSS    sky130_fd_pr__nfet_01v8     w=11  l=2  nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* floating class-AB control
+xmfp      NG     VB3    D2     VDD    sky130_fd_pr__pfet_01v8_lvt w=1  l=4  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfn      D2     VB4    NG     VSS    sky130_fd_pr__nfet_01v8     w=1  l=8  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfsa     NG     NBIAS  xmfsm  VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfsb     xmfsm  NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfra     D1     NBIAS  xmfrm  VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfrb     xmfrm  NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* translinear references
+xmb4src   VB4    IBA    VDD    VDD    sky130_fd_pr__pfet_01v8     w=3  l=2  nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmb4b     VB4    VB4    VB4M   VSS    sky130_fd_pr__nfet_01v8     w=1  l=4  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb4a     VB4M   VB4M   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=4  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb3snka  VB3    NBIAS  xmb3snkm VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmb3snkb  xmb3snkm NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmb3d     VB3    VB3    VB3M   VDD    sky130_fd_pr__pfet_01v8_lvt w=1  l=2  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb3c     VB3M   VB3M   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1  l=3.1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- compensation ---------------------------------------------------
 * Behind the isolation resistor the ADC load adds at most 20 uS to the drive

@@ -327,8 +327,8 @@ at 50 kHz, and its noise bandwidth is 0.87 to 1.10 times that pole's (tt, slow_c
 fast_hot, both ranges, extracted core). Halving Rz and raising Cc to 13.5 by 13.5 um
 would remove it and raise the gain margin to 15.6 dB, but the bandwidth at slow_cold
 hi would fall from 493 to 457 kHz on the schematic, which leaves too little above the
-400 kHz row once the core is extracted and the crossings are run, so the compensation
-is kept. These figures come from scratch testbenches built on the bandwidth and
+400 kHz row once the core is extracted and the crossings are run. The compensation
+was later changed for the ADC's light and heavy loads (note 25). These figures come from scratch testbenches built on the bandwidth and
 stability benches, with the core from its schematic unless named.
 
 24. Noise attempts
@@ -346,3 +346,49 @@ slow_cold, with linearity_hi at 2.39 % and cm_fs_shift_hi at 48.6 mV (dcgrid,
 cmoffset), so this change was not carried further.
 Cutting the VQ replica to 7.5 units to feed a core 1.25 times wider drew 50.9 uA at
 tt (supply), so it was cut to 7 units (48.0 uA, 353.8 nV/√Hz).
+
+25. Amplifier margins at the ADC's loads
+----------------------------------------
+
+With the ADC load taken from 0.3 to 5 pF on OUT, the amplifier loop read a gain
+margin of 3.7 dB at slow_cold with 0.3 pF and a phase margin of 43.2° at fast_hot
+with 5 pF (``signoff sim signoff/godquar.toml stability psrr --corner
+tt,slow_cold,fast_hot --at cload=0.3p,2p,5p``, core extracted). The nulling
+resistor trades one against the other. At 15 kΩ the gain margin rose to 9.0 dB and
+the phase margin fell to 30°. Doubling the Miller capacitor gave 13.2 dB and 54.8°,
+but the bandwidth at slow_cold fell to 372 kHz. A capacitively coupled nfet sink,
+driven from D2, doubled the output stage's gm but gave 43.6° at 5 pF, because the
+load still set the output pole. The fix takes the load out of the loop. A 50 kΩ
+res_high_po resistor now joins the amplifier's drive node to OUT, and the divider
+senses the drive node. The load then adds at most 20 uS beside the output pfet's
+78 uS, so the output pole no longer follows it. With the nulling resistor at 245 kΩ
+the margins read 11.6 dB and 56.9° at the locked corners and 11.3 dB and 56.0° at
+the crossings, with the bandwidth at 463 and 416 kHz. A 100 kΩ resistor gave more
+margin but only 397 kHz of bandwidth, and 25 kΩ gave 49.4° at 5 pF.
+
+26. Sampling kickback
+---------------------
+
+A 2 pF capacitor reset to VDD and connected to OUT at VCM − full scale turns the
+output pfet off, and the 7 uA sinks then slew OUT for about 0.4 us. The error at
+the end of a 2 us acquisition read 2.7 mV at tt and 9.0 mV at slow_cold (kickback
+testbench). A sink boost now senses a 1/10 copy of the output pfet's current and
+sinks up to about 15 uA while that current is under about 2.5 uA. It is off in
+operation and cost 1.05 uA of supply at tt. The figure fell to 0.72 mV at tt and
+0.39 mV at slow_cold, but rose to 1.03 mV at fast_hot, because D2 still rises by up
+to 0.28 V while the pfet is off and OUT undershoots by about 100 mV as it returns.
+Six other versions of the boost and a D2 clamp are recorded in Godquar sampling
+kickback, and the row stands in signoff/pending.
+
+27. Supply ripple above the crossover
+-------------------------------------
+
+The swept attenuation from VDD to OUT − VCM fell to 1.6 dB at 3.2 MHz in lo and
+−4.1 dB in hi at slow_cold, from the loop peaking of note 25, and read only 7.8 dB
+at 1 MHz at fast_hot (psrr testbench, 2 pF). The isolation resistor removes the
+peaking and low-passes the drive node with the ADC load, so the least attenuation to
+10 MHz is now 6.2 dB at the locked corners and 5.3 dB at the crossings. The 1 MHz
+figure stays at 6.5 to 7.1 dB at fast_hot, because the mirror pole near 0.45 MHz
+ends the supply replica's cancellation. Only a mirror of a quarter of the area met
+15 dB, at the cost of the gain margin, the bandwidth and the offset (Godquar supply
+ripple at 1 MHz).

@@ -209,3 +209,72 @@ layout and the other blocks as schematic.
        mode 50 mV below VQ. The p-wells are the kit's pw2dn diodes. The drawn core
        adds 38 fF to A and 40 fF to B.
      - rangestep, mismatch (trim_floor), stability, godquar_core extraction
+
+4. Review of the signed-off channel
+-----------------------------------
+
+The signed-off channel was run as an integrating chip team would run it, at the ADC's
+real loads, with its switched sampling capacitor, with more mismatch draws, and from a
+fresh clone. The table below gives each finding with the testbench or run that now
+covers it. The figures after the fix come from ``signoff run signoff/godquar.toml``
+and ``signoff run signoff/godquar_crossings.toml``, core extracted, unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - With 0.3 pF on OUT the amplifier loop had 3.7 dB of gain margin at
+       slow_cold, and with 5 pF 43.2° of phase margin at fast_hot, from the shelf
+       of the nulling resistor's lead zero.
+     - Serious
+     - A 50 kΩ isolation resistor keeps the ADC load out of the loop, and the
+       nulling resistor is 245 kΩ. The loop holds 11.3 dB and 56.0° or more over
+       0.3 to 5 pF at every corner and crossing (design note 25).
+     - stability with cload 0.3, 2 and 5 pF (amp_pm_load, amp_gm_load), every
+       corner and crossing, and the gain-margin tests of the measurement package
+   * - 16
+     - A 2 pF capacitor reset to VDD and connected to OUT at VCM − full scale was
+       8.7 mV off after 2 us at slow_cold, because the 7 uA class-A sinks slew it.
+     - Serious
+     - A current-sensed sink boost (design note 26) brings slow_cold to 0.39 mV and
+       tt to 0.72 mV. fast_hot reads 1.03 mV and the crossings up to 5.49 mV, so the
+       row stands in signoff/pending with seven attempts (Godquar sampling kickback).
+     - kickback (kickback), every corner and crossing
+   * - 17
+     - OFFSET_CASE
+     - Serious
+     - OFFSET_FIX
+     - OFFSET_COVER
+   * - 18
+     - On a fresh clone with an empty HOME, ``make test`` and ``make model`` stopped
+       for want of pytest and scipy, because only .ci/run built the virtual
+       environment.
+     - Serious
+     - The Makefile builds .venv from requirements.txt on first use and runs every
+       Python step from it, the testbenches' scripts among them. .ci/run installs
+       the system packages and calls ``make test``.
+     - the four README commands on a clean clone with an empty HOME and
+       PATH=/usr/local/bin:/usr/bin:/bin, and .ci/run
+   * - 19
+     - The stretch noise row read 397 nV/√Hz against 150 and stood on no list.
+     - Moderate
+     - It stands in signoff/pending under the own key noise_stretch, with the
+       analysis and three attempts in Godquar X-referred noise. 150 nV/√Hz would
+       take about 6 times the core current even with a silent amplifier.
+     - noise (stretch row), signoff/pending as CI prints it
+   * - 27
+     - The attenuation from VDD to OUT − VCM fell to 1.6 dB in lo and −4.1 dB in hi
+       near 3.2 MHz at slow_cold, and read 7.8 dB at 1 MHz at fast_hot.
+     - Serious
+     - With the peaking removed (finding 15) the least attenuation to 10 MHz is
+       5.3 dB or more at every corner and crossing. 1 MHz reads 6.5 dB or more
+       against 15 dB, so those two rows stand in signoff/pending with five attempts
+       and the supply filter an integrator needs (Godquar supply ripple at 1 MHz).
+     - psrr (ripple_min_lo, ripple_min_hi, ripple_1m_lo, ripple_1m_hi), every
+       corner and crossing
