@@ -95,13 +95,22 @@ def demod(folder):
     return {"dc_mv": 1e3 * level, "node_min_mv": 1e3 * lowest}
 
 
+def _offset_mv(table):
+    """X-referred offset of the lo-range sweep, Y at +full scale."""
+    return 1e3 * figures.line_offset(table["v(xd)"], _output(table))
+
+
+def offset(folder):
+    return {"offset_mv": _offset_mv(read(Path(folder) / "offset.txt", ["v(xd)", "v(out)", "v(vcm)"]))}
+
+
 def mismatch(folder):
     folder = Path(folder)
     offset = read(folder / "offset.txt", ["v(xd)", "v(out)", "v(vcm)", "trim_a", "trim_b"])
     floor = read(folder / "floor.txt", ["trim_a", "trim_b"])
     carrier = read(folder / "feedthrough.txt", ["time", "v(out)", "v(vcm)"])
     amplitude = figures.tone(carrier["time"], _output(carrier), CARRIER, FEEDTHROUGH_START, FEEDTHROUGH_PERIODS)
-    return {"offset_mv": 1e3 * figures.line_offset(offset["v(xd)"], _output(offset)),
+    return {"offset_mv": _offset_mv(offset),
             "feedthrough_pct": 100 * amplitude / figures.FULL_SCALE_OUT,
             "trim_min_ua": 1e6 * min(np.min(floor["trim_a"]), np.min(floor["trim_b"])),
             "trim_sweep_min_ua": 1e6 * min(np.min(offset["trim_a"]), np.min(offset["trim_b"]))}
@@ -299,6 +308,6 @@ def harmonics(folder):
     return found
 
 
-BENCHES = {"dcgrid": dcgrid, "bandwidth": bandwidth, "demod": demod, "mismatch": mismatch,
+BENCHES = {"dcgrid": dcgrid, "bandwidth": bandwidth, "demod": demod, "mismatch": mismatch, "offset": offset,
            "startup": startup, "stability": stability, "cmoffset": cmoffset, "rangestep": rangestep,
            "swing": swing, "psrr": psrr, "noisebreak": noisebreak, "harmonics": harmonics}

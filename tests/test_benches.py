@@ -97,6 +97,42 @@ def test_mismatch_needs_the_trim_floor_point(tmp_path):
         benches.mismatch(tmp_path)
 
 
+def write_offset(folder, gain, offset):
+    x = np.linspace(-0.02, 0.02, 9)
+    write(folder / "offset.txt", {"v-sweep": x, "v(xd)": x, "v(out)": 0.91 + gain * (x - offset), "v(vcm)": 0.91 + 0 * x})
+
+
+@pytest.mark.parametrize("gain, offset", [(4, 3e-3), (4, -1.5e-3), (8, 3e-3), (-4, 3e-3)])
+def test_offset_is_referred_to_x(tmp_path, gain, offset):
+    write_offset(tmp_path, gain, offset)
+    assert benches.offset(tmp_path)["offset_mv"] == pytest.approx(1e3 * offset, rel=1e-6)
+
+
+def test_offset_matches_the_mismatch_reduction(tmp_path):
+    write_mismatch(tmp_path, 0.45e-6, 0.3e-6)
+    assert benches.offset(tmp_path)["offset_mv"] == pytest.approx(benches.mismatch(tmp_path)["offset_mv"])
+
+
+def test_offset_fails_on_a_garbled_file(tmp_path):
+    write_offset(tmp_path, 4, 3e-3)
+    lines = (tmp_path / "offset.txt").read_text().splitlines()
+    lines[3] = lines[3].replace("e-0", "x-0", 1)
+    (tmp_path / "offset.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        benches.offset(tmp_path)
+
+
+def test_offset_fails_without_the_sweep(tmp_path):
+    with pytest.raises(MeasureError, match="offset.txt"):
+        benches.offset(tmp_path)
+
+
+def test_offset_fails_on_a_flat_transfer(tmp_path):
+    write_offset(tmp_path, 0, 3e-3)
+    with pytest.raises(MeasureError, match="slope"):
+        benches.offset(tmp_path)
+
+
 def test_startup_settling(tmp_path):
     time = np.linspace(0, 150e-6, 15001)
     out = 0.9 + 0.4 * (1 - np.exp(-time / 10e-6))
