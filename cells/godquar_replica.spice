@@ -32,14 +32,14 @@ xp20  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1
 xp21  VQ   IBR  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=2  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * same stack as a core squaring device
-xn1a  VQ   VQ   q1   VSS  sky130_fd_pr__nfet_01v8  w=11.5  l=12.5  nf=1  ad=3.335  as=3.335  pd=23.58  ps=23.58
-xn1b  q1   VQ   QS   VSS  sky130_fd_pr__nfet_01v8  w=11.5  l=12.5  nf=1  ad=3.335  as=3.335  pd=23.58  ps=23.58
+xn1a  VQ   VQ   q1   VSS  sky130_fd_pr__nfet_01v8  w=16.26 l=17.68 nf=1  ad=4.7154 as=4.7154 pd=33.1   ps=33.1
+xn1b  q1   VQ   QS   VSS  sky130_fd_pr__nfet_01v8  w=16.26 l=17.68 nf=1  ad=4.7154 as=4.7154 pd=33.1   ps=33.1
 
 * four triode halves in series, half the W/L for half the current
-xn2a  QS   VG   q2   VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xn2b  q2   VG   q3   VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xn2c  q3   VG   q4   VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xn2d  q4   VG   VSS  VSS  sky130_fd_pr__nfet_01v8  w=16  l=12.8  nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xn2a  QS   VG   q2   VSS  sky130_fd_pr__nfet_01v8  w=22.63 l=18.1 nf=1  ad=6.5627 as=6.5627 pd=45.84  ps=45.84
+xn2b  q2   VG   q3   VSS  sky130_fd_pr__nfet_01v8  w=22.63 l=18.1 nf=1  ad=6.5627 as=6.5627 pd=45.84  ps=45.84
+xn2c  q3   VG   q4   VSS  sky130_fd_pr__nfet_01v8  w=22.63 l=18.1 nf=1  ad=6.5627 as=6.5627 pd=45.84  ps=45.84
+xn2d  q4   VG   VSS  VSS  sky130_fd_pr__nfet_01v8  w=22.63 l=18.1 nf=1  ad=6.5627 as=6.5627 pd=45.84  ps=45.84
 
 * ---- triode gate bias -----------------------------------------------
 * Four 9/2 units of 0.25 uA feed the VG diode in lo, three in hi.

@@ -31,8 +31,8 @@ PAD        = 0.32
 TAP_WIDTH  = 0.5
 TAP_SPACE  = 0.5
 
-SQUARING = {"width": 11.5, "length": 12.5}
-TRIODE   = {"width": 16.0, "length": 12.8}
+SQUARING = {"width": 16.26, "length": 17.68}
+TRIODE   = {"width": 22.63, "length": 18.1}
 
 # ---- floorplan -------------------------------------------------------------
 # Each pair's two devices sit mirrored about the row centre, so every pair,
@@ -43,7 +43,7 @@ SQUARING_ORDER = [
 ]
 TRIODE_ORDER = ["S1", "S3", "S4", "S2"]
 
-GATE_TRACKS    = {"XP": 13.2, "XN": 14.2, "YP": 15.2, "YN": 16.2}
+GATE_TRACKS    = {"XP": 19.2, "XN": 20.2, "YP": 21.2, "YN": 22.2}
 CHANNEL_TRACKS = {"A": -3.0, "B": -5.0, "S1": -7.0, "S2": -8.0, "S3": -9.0, "S4": -10.0}
 SHIELD_TRACKS  = [-2.0, -4.0, -6.0]
 SQUARING_Y     = 0.0
@@ -51,9 +51,9 @@ TRIODE_TOP     = -11.75
 
 # The triode row sits off centre so that each triode drain rises under the
 # middle of a squaring device, clear of the drops that come down to the tracks.
-TRIODE_X       = 66.23
+TRIODE_X       = 92.0
 LEFT_EDGE      = -4.0
-RIGHT_EDGE     = 246.5
+RIGHT_EDGE     = 340.74
 STRAP_WIDTH    = 0.5
 
 
@@ -191,6 +191,8 @@ def main(path):
     triode_bottom = TRIODE_TOP - TRIODE["width"]
     triode_head = triode_bottom - (HEAD_ROW + CONTACT + 0.08)
     upper_tap = TRIODE_TOP + TAP_SPACE + TAP_WIDTH / 2
+    squaring_head = SQUARING_Y + SQUARING["width"] + HEAD_ROW + CONTACT + 0.08
+    head_tap = squaring_head + TAP_SPACE + TAP_WIDTH / 2
     lower_tap = triode_head - TAP_SPACE - TAP_WIDTH / 2
 
     squaring, squaring_end = row(drawing, 0.0, SQUARING_Y, SQUARING, 8, True, squaring_tap)
@@ -202,9 +204,12 @@ def main(path):
     straps = (strap_left, strap_right)
     tap_row(drawing, strap_left - 0.5, strap_right + 0.5, squaring_tap, straps)
     tap_row(drawing, strap_left - 0.5, strap_right + 0.5, upper_tap, straps)
+    # The squaring devices are too wide for LU.2 from the row below them alone,
+    # so a second row runs above their gate heads, under the gate risers.
+    tap_row(drawing, strap_left - 0.5, strap_right + 0.5, head_tap, straps)
     tap_row(drawing, strap_left - 0.5, strap_right + 0.5, lower_tap, straps, rail=True)
     for x in straps:
-        drawing.rect(MET1, x - STRAP_WIDTH / 2, lower_tap - TAP_WIDTH / 2, x + STRAP_WIDTH / 2, squaring_tap + TAP_WIDTH / 2)
+        drawing.rect(MET1, x - STRAP_WIDTH / 2, lower_tap - TAP_WIDTH / 2, x + STRAP_WIDTH / 2, head_tap + TAP_WIDTH / 2)
 
     # ---- squaring devices: gates up, drains and sources down
     gate_ends, channel_ends = {}, {}

@@ -101,8 +101,8 @@ transistors, and every row is met there. The tightest figures there are 58.1° o
 corner by corner in `doc/corners.rst`.
 
 The drawn core (`signoff run signoff/godquar_core.toml`) passes DRC in both decks and
-LVS, covers 11,482 um² (250.5 by 45.8 um), and adds 38 fF to node A and 40 fF to node
-B. Its own row, the demodulated output with the extracted core, reads 200.6 mV at tt.
+LVS, covers 20,155 um² (344.7 by 58.5 um), and adds 52 fF to node A and 53 fF to node
+B. Its own row, the demodulated output with the extracted core, reads 200.7 mV at tt.
 A layout of the core is shown in `doc/godquar_core_layout.png`.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical
