@@ -330,3 +330,139 @@ hi would fall from 493 to 457 kHz on the schematic, which leaves too little abov
 400 kHz row once the core is extracted and the crossings are run, so the compensation
 is kept. These figures come from scratch testbenches built on the bandwidth and
 stability benches, with the core from its schematic unless named.
+
+24. Offset breakdown
+--------------------
+
+The offset referred to X (lo, Y at +full scale, as in the offset row) was split by
+device in a scratch copy of the mismatch testbench at tt, with mismatch off and the
+core extracted. The threshold of each MOS was moved by 1 mV through the BSIM4 instance
+parameter delvto, which is where the kit draws its mismatch, and the body and head of
+each res_high_po by 0.1 %. Each change of OUT − VCM at x = 0, divided by the channel's
+DC gain of 4.01 V/V, gives the device's sensitivity. Each sensitivity was multiplied
+by the device's own σ from the kit's coefficients (3.36, 5.46, 5.86 and 10.89 mV·um
+for nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, 2.06 %·um for the
+res_high_po body and 6.3 %·√um for its heads), and the products were added in squares
+over each group. The bias mirrors, the replica, the CMFB amplifier, the source diode
+and its copy path, the tapped string and the amplifier's switches, degeneration,
+divider and output stage move both nodes alike or change only the gain, and together
+give under 0.03 mV.
+
+The table gives each group with the σ(V_T) of one device, the largest sensitivity in
+the group in mV at X per mV of V_T (per 0.1 % for the resistors), and the group's σ at
+X and share of the variance, before and after the changes of note 25.
+
+================================  ==================  ===========  ===========  ======  ===========  ======
+Group                             σ(V_T) of a device  Sensitivity  σ before     Share   σ after      Share
+================================  ==================  ===========  ===========  ======  ===========  ======
+CMFB trims                        0.41 → 0.26 mV      2.57         1.51 mV      36 %    0.96 mV      27 %
+Core squaring devices             0.28 → 0.20 mV      1.60         1.12 mV      20 %    0.79 mV      19 %
+Source degeneration resistors     0.050 → 0.029 %     1.20 → 0.40  0.86 mV      12 %    0.28 mV      2 %
+Amplifier mirror                  0.41 mV             1.27         0.83 mV      11 %    0.83 mV      20 %
+Core triodes                      0.23 → 0.17 mV      1.53         0.72 mV      8 %     0.51 mV      8 %
+Load source pfets                 0.12 mV             3.47         0.68 mV      7 %     0.68 mV      14 %
+Amplifier input pairs             0.55 mV             0.49         0.54 mV      5 %     0.54 mV      9 %
+Amplifier tail sinks and bias     0.12 mV             0.82         0.23 mV      1 %     0.23 mV      2 %
+Root-sum-square                                                    2.50 mV              1.84 mV
+================================  ==================  ===========  ===========  ======  ===========  ======
+
+The sums agree with the testbenches. Before the changes the 30 fixed samples of the
+mismatch testbench gave σ = 2.60 mV and 120 samples of the offset testbench 2.60 mV
+(``signoff sim signoff/godquar.toml mismatch --corner tt`` and ``offset --corner tt``).
+After them the same runs gave 1.48 mV and 1.89 mV, and 120 samples of seed 11
+(``--samples 120 --seed 11``) gave 1.78 mV. In a stacked device the half at the drain
+counts about twice as much as the half at the source (3.47 against 1.81 mV/mV for the
+load sources, 1.27 against 0.67 for the amplifier mirror).
+
+25. Offset margin
+-----------------
+
+The offset row read −7.3 to +8.3 mV (mean ± 3σ of the 30 fixed samples, mismatch, tt)
+and 120 samples read −8.2 to +7.4 mV (offset, tt), so the row passed or failed with
+the draw. The trims, the core and the source degeneration resistors gave two thirds
+of the variance (note 24). Three changes were kept:
+
+- Each source degeneration resistor is three 5.73/904.6 um segments in parallel
+  instead of one 5.73/300 um, at the same 17.15 kΩ and nine times the area.
+- The trims went from 20/10 to 31.3/15.65 at the same W/L, and the zero capacitor of
+  the CMFB from 160 by 160 to 196 by 196 um (51 to 77 pF) to hold the CMFB margin
+  (note 26). The start-up clamp went from 2/2 to 6/2 (note 27).
+- The core devices have twice the area at the same W/L: squaring halves of 16.26/17.68
+  instead of 11.5/12.5 and triode halves of 22.63/18.1 instead of 16/12.8. The replica's
+  stack follows them, and the core layout has a fourth tap row (note 28).
+
+The table gives the figures before and after, at tt unless named. They come from
+``signoff sim signoff/godquar.toml BENCH --corner C -j 2`` with the core extracted,
+and the mismatch figures are mean ± 3σ.
+
+==================================  ======================  ======================
+Figure                              Before                  After
+==================================  ======================  ======================
+Offset, 30 samples                  −7.3 to +8.3 mV         −4.4 to +4.5 mV
+Offset, 30 samples, slow_cold       −6.8 to +7.8 mV         −4.0 to +4.2 mV
+Offset, 30 samples, fast_hot        −8.2 to +9.1 mV         −5.1 to +5.2 mV
+Offset, 120 samples                 −8.2 to +7.4 mV         −5.6 to +5.7 mV
+Offset, 120 samples of seed 11      not run                 −5.2 to +5.4 mV
+Supply current                      45.8 uA                 45.8 uA
+CMFB margin, tt / slow_cold / ff    56.2 / 57.2 / 51.9°     52.7 / 51.0 / 51.6°
+Amplifier margin, tt                66.4°                   66.8°
+Start-up, tt / slow_cold / ff       62.3 / 68.6 / 57.2 us   69.4 / 85.3 / 83.1 us
+Bandwidth, tt                       595 kHz                 714 kHz
+Demodulated output, tt              200.6 mV                200.8 mV
+Linearity lo / hi, slow_cold        0.30 / 1.12 %           0.31 / 1.13 %
+Trim floor (mean − 3σ)              0.38 uA                 0.35 uA
+==================================  ======================  ======================
+
+The core alone raised the bandwidth. The old core with the new load gave 595 kHz
+(bandwidth, tt), and the cause of the rise was not traced. The amplifier's mirror
+and input pairs now hold 29 % of the variance and were not changed.
+
+26. Trim area and CMFB margin
+-----------------------------
+
+Trims of 40/20, four times the area at the same W/L, cut the CMFB margin from 56.2°
+to 33.4° (stability, tt), and 28/14 gave 48.0°. The trim gates load CMO, where the zero
+resistor sets the impedance above the zero, and the pole there moved toward the
+crossover. A lower W/L at the same area would keep the gate capacitance but needs more
+overdrive, and CMG already sits at 0.42 V at slow_cold (scratch operating point). With
+28/14 trims, 20 and 40 squares of zero resistor gave 42.1° and 45.4°, so 30 squares
+stayed. The zero capacitor was raised to 196 by 196 um instead, which moves the zero
+from about 210 to 140 kHz by hand. With it, 28/14, 31.3/15.65 and 34.6/17.3 trims
+gave 56.4°, 52.7° and 48.9° at tt and 54.8°, 51.6° and 48.5° at fast_hot. The
+31.3/15.65 trims keep the 51.6° that fast_hot had before.
+
+27. Start-up with the larger core
+---------------------------------
+
+The start-up row at slow_cold rose from 68.6 us to 76.5 us with the larger core and
+resistors, and to 89.4 us once the 28/14 trims and the 77 pF capacitor were added
+(startup). In a probed copy of the slow_cold run, VG of the replica took about 45 us
+to settle while it charged the triode gates, which are now twice the area, and A and
+B stayed near ground from 25 to 65 us while CMO came down from the clamp's level to
+0.42 V at the CMFB amplifier's tail current of about 1 uA into the larger capacitor.
+The clamp was widened from 2/2 to 6/2, which gave 84.6 us. The final design reads
+69.4, 85.3 and 83.1 us at tt, slow_cold and fast_hot, and at most 90.5 us
+(sf_cold_low_vdd) at the crossing corners (``signoff sim
+signoff/godquar_crossings.toml startup``), against the 70.2 us that the signed-off
+crossing run reported. A faster VG would need more replica current, which the supply
+row cannot spare, so the start-up margin of 9.5 us at that crossing stands.
+
+28. Tap rows of the larger core
+-------------------------------
+
+The squaring devices at 16.26 um wide leave their top edge 16.8 um from the tap row
+below them, beyond the 15 um of LU.2, so a tap row now runs above their gate heads,
+under the gate risers, and the straps reach it. The planted fault that left out the
+tap row below the squaring devices then no longer failed DRC, because the tap row
+above the triodes is within 10.8 um of their bottom edge. The fault now leaves out
+the new row instead, and `signoff run signoff/godquar_core.toml` passes with it
+failing DRC as planned.
+
+29. Split of the load source stacks
+-----------------------------------
+
+Because the drain-side half of a load source counts about twice as much as the other
+(note 24), the area was shifted toward it. Halves of 12.4 and 19 um at the same total
+length gave 0.456 mV² against 0.464 mV² of offset variance from the source pfets,
+so the equal halves stayed. Halves of 10 and 21.4 um stopped ngspice with "could not
+find a valid modelname", because pfet_01v8_lvt has no model bin above 20 um of length.
