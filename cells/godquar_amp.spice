@@ -58,41 +58,65 @@ xrdegh    SHA    SHB    VSS    sky130_fd_pr__res_high_po_0p35 l=330
 xrdegf    SFM    SFC    VSS    sky130_fd_pr__res_high_po_0p35 l=330
 
 * ---- first-stage mirror ---------------------------------------------
-* 80/18 stacks, WL 1440 um^2 for sigma(VT) 0.29 mV. The low overdrive keeps
-* D1 at 0.85 V or more at sf, 1.62 V, 0 C, so the feedback device stays
-* saturated with OUT 500 mV above VCM.
-xmpload1a D1     D1     D1S    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
-xmpload1b D1S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
-xmpload2a D2     D1     D2S    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
-xmpload2b D2S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=80  l=9    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
+* 56/12.6 stacks, WL 706 um^2 for sigma(VT) 0.41 mV. The 80/18 stacks
+* (0.29 mV) put the mirror pole near 0.45 MHz, and its doublet left a 0.56 mV
+* tail after a 2 us acquisition at ff, 1.98 V, 70 C with high passives. The
+* low overdrive keeps D1 at 0.85 V or more at sf, 1.62 V, 0 C, so the
+* feedback device stays saturated with OUT 500 mV above VCM.
+xmpload1a D1     D1     D1S    VDD    sky130_fd_pr__pfet_01v8_lvt w=56  l=6.3  nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
+xmpload1b D1S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=56  l=6.3  nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
+xmpload2a D2     D1     D2S    VDD    sky130_fd_pr__pfet_01v8_lvt w=56  l=6.3  nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
+xmpload2b D2S    D1     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=56  l=6.3  nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
 * ---- output stage ---------------------------------------------------
-xmpout    OUT    D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=11.5  l=1  nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
-xmnout    OUT    NG     VSS    VSS    sky130_fd_pr__nfet_01v8     w=11  l=2  nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-* floating class-AB control
-xmfp      NG     VB3    D2     VDD    sky130_fd_pr__pfet_01v8_lvt w=1  l=4  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfn      D2     VB4    NG     VSS    sky130_fd_pr__nfet_01v8     w=1  l=8  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfsa     NG     NBIAS  xmfsm  VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfsb     xmfsm  NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfra     D1     NBIAS  xmfrm  VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfrb     xmfrm  NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* translinear references
-xmb4src   VB4    IBA    VDD    VDD    sky130_fd_pr__pfet_01v8     w=3  l=2  nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmb4b     VB4    VB4    VB4M   VSS    sky130_fd_pr__nfet_01v8     w=1  l=4  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb4a     VB4M   VB4M   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=4  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb3snka  VB3    NBIAS  xmb3snkm VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmb3snkb  xmb3snkm NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmb3d     VB3    VB3    VB3M   VDD    sky130_fd_pr__pfet_01v8_lvt w=1  l=2  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb3c     VB3M   VB3M   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1  l=3.1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Class AB. OUT here is the drive node: the channel reaches its OUT pin
+* through the 50 kOhm isolation resistor of the top cell, and the divider
+* senses the drive node, so the ADC's capacitance stays outside the loop.
+* W 11.5 sets VSG equal to the mirror's at 7 uA, so D2 rests at D1
+xmpout    OUT    D2     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1   nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+* L 2 for output resistance, 7 uA at rest through the loop below
+xmnout    OUT    NG     VSS    VSS    sky130_fd_pr__nfet_01v8     w=11  l=2    nf=1 ad=3.19  as=3.19  pd=22.58 ps=22.58
+
+* ---- floating class-AB control --------------------------------------
+* A sampling capacitor reset to VDD lifts OUT by up to 1.2 V. The floating
+* pair moves NG with D2, so the sink's current rises with D2 and neither
+* output device turns off, and D2 has little to recover. The pair's 0.25 uA
+* is drawn from D2, so a copy of the pair and its sink draws the same from
+* D1 and keeps the mirror balanced. The copy puts its sink at the voltage of
+* NG, because 0.55 V more across a plain sink on D1 gave 1.3 mV of offset at
+* OUT and 35 dB of supply rejection at 50 kHz. Both sinks are 10/40 stacks
+* (sigma(VT) 0.17 mV), because their difference reaches the input as an
+* offset current.
+xmfp      NG     VB3    D2     VDD    sky130_fd_pr__pfet_01v8_lvt w=4   l=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmfn      D2     VB4    NG     VSS    sky130_fd_pr__nfet_01v8     w=2   l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmfsa     NG     NBIAS  FSM    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmfsb     FSM    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmfrp     NGR    VB3    D1     VDD    sky130_fd_pr__pfet_01v8_lvt w=4   l=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmfrn     D1     VB4    NGR    VSS    sky130_fd_pr__nfet_01v8     w=2   l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmfra     NGR    NBIAS  FRM    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmfrb     FRM    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+
+* ---- translinear references -----------------------------------------
+* Each gate of the floating pair sits two diodes from its rail, so the
+* output devices and the pair form translinear loops that hold the rest
+* current near 7 uA over corners (6.8 to 7.3 uA at the locked corners)
+xmb4src   VB4    IBA    VDD    VDD    sky130_fd_pr__pfet_01v8     w=3   l=2    nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xmb4b     VB4    VB4    VB4M   VSS    sky130_fd_pr__nfet_01v8     w=4   l=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmb4a     VB4M   VB4M   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=4    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmb3snka  VB3    NBIAS  B3M    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmb3snkb  B3M    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmb3d     VB3    VB3    VB3M   VDD    sky130_fd_pr__pfet_01v8_lvt w=8   l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmb3c     VB3M   VB3M   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1   l=3.1  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---- compensation ---------------------------------------------------
 * Behind the isolation resistor the ADC load adds at most 20 uS to the drive
-* node, against the output pfet's 78 uS, so the output pole no longer moves
-* with the load from 0.3 to 5 pF. The 245 kOhm nulling resistor puts the lead
-* zero near 2.7 MHz, for 55 deg at 5 pF. A larger one lifts the loop gain
-* above 3 MHz (6.9 dB of gain margin at 0.3 pF, slow_cold, with 370 kOhm).
-xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=260
-xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=260
+* node, against about 200 uS of the two output devices, so the output pole
+* no longer moves with the load from 0.3 to 5 pF. The 170 kOhm nulling
+* resistor puts the lead zero near 3.9 MHz. A larger one lifts the loop gain
+* above 3 MHz and costs gain margin at 0.3 pF (9.7 dB at slow_cold with
+* 2 x 220 um against 11.6 dB with 2 x 180 um).
+xrnull1   D2     CZ1    VSS    sky130_fd_pr__res_high_po_0p69 l=180
+xrnull2   CZ1    CZ     VSS    sky130_fd_pr__res_high_po_0p69 l=180
 xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 
 * ---- supply replica of the compensation ------------------------------
@@ -100,8 +124,8 @@ xccomp    CZ     OUT           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 * through the Miller branch that the first stage would supply from an input
 * error (26 dB of rejection at 50 kHz). An equal branch from D1 to VSS draws
 * that current from the mirror diode, and the mirror delivers it to D2.
-xrrep1    D1     CR1    VSS    sky130_fd_pr__res_high_po_0p69 l=260
-xrrep2    CR1    CR     VSS    sky130_fd_pr__res_high_po_0p69 l=260
+xrrep1    D1     CR1    VSS    sky130_fd_pr__res_high_po_0p69 l=180
+xrrep2    CR1    CR     VSS    sky130_fd_pr__res_high_po_0p69 l=180
 xcrep     CR     VSS           sky130_fd_pr__cap_mim_m3_1     w=11  l=11
 
 * ---- feedback divider -----------------------------------------------
