@@ -15,7 +15,6 @@ CROSSINGS := signoff/godquar_crossings.toml
 CORE      := signoff/godquar_core.toml
 SIM       := sim/godquar_sim.toml
 OSDI      := build/model/godquar.osdi
-CROSSING_CORNERS := slow_cold_high_vdd,fast_hot_low_vdd,slow_cold_low_rc,fast_hot_high_rc,sf_cold_low_vdd,fs_hot_high_vdd
 
 # ---- process corner to signoff corner ---------------------------------------
 corner_tt                 := tt
@@ -106,6 +105,6 @@ model: condition layout $(OSDI) $(VENV)/installed
 # sign-off runs and the datasheet testbenches at the locked corners.
 datasheet: layout $(OSDI) $(VENV)/installed
 	for config in $(CORE) $(CONFIG) $(CROSSINGS); do signoff run $$config -j $(JOBS) || exit 1; done
-	signoff sim $(SIM) psrr noisebreak harmonics --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/datasheet/benches
-	signoff sim $(SIM) psrr --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/datasheet/psrr_crossings
+	signoff sim $(SIM) noisebreak harmonics --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/datasheet/benches
+	signoff sim $(SIM) offset --corner slow_cold,fast_hot --samples 30 -j $(JOBS) --out build/datasheet/offset_corners
 	$(PYTHON) doc/datasheet.py

@@ -99,7 +99,7 @@ xmfrb     FRM    NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=10  l=20   n
 * ---- translinear references -----------------------------------------
 * Each gate of the floating pair sits two diodes from its rail, so the
 * output devices and the pair form translinear loops that hold the rest
-* current near 7 uA over corners (6.8 to 7.3 uA at the locked corners)
+* current near 7 uA over corners (7.4 to 8.2 uA at the locked corners)
 xmb4src   VB4    IBA    VDD    VDD    sky130_fd_pr__pfet_01v8     w=3   l=2    nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
 xmb4b     VB4    VB4    VB4M   VSS    sky130_fd_pr__nfet_01v8     w=4   l=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmb4a     VB4M   VB4M   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=4    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -30,10 +30,10 @@ RUNS = {
     "S1": ("signoff run signoff/godquar.toml", ROOT / "build/signoff/godquar"),
     "S2": ("signoff run signoff/godquar_crossings.toml", ROOT / "build/signoff/godquar_crossings"),
     "S3": ("signoff run signoff/godquar_core.toml", ROOT / "build/signoff/godquar_core"),
-    "D1": ("signoff sim sim/godquar_sim.toml psrr noisebreak harmonics --corner tt,slow_cold,fast_hot",
+    "D1": ("signoff sim sim/godquar_sim.toml noisebreak harmonics --corner tt,slow_cold,fast_hot",
            ROOT / "build/datasheet/benches"),
-    "D2": ("signoff sim sim/godquar_sim.toml psrr --corner (the six crossing corners)",
-           ROOT / "build/datasheet/psrr_crossings"),
+    "D2": ("signoff sim sim/godquar_sim.toml offset --corner slow_cold,fast_hot --samples 30",
+           ROOT / "build/datasheet/offset_corners"),
 }
 
 
@@ -96,10 +96,17 @@ def fitted_card(corner):
     return found
 
 
-def samples(name):
-    logs = plots.sample_logs(RUNS["S1"][1] / "spec" / "mismatch", "tt")
+def samples(name, run="S1", bench="mismatch", corner="tt"):
+    logs = plots.sample_logs(RUNS[run][1] / "spec" / bench, corner)
     values = np.array([plots.read_log(path, [name])[name] for path in logs])
     return values
+
+
+def spread_line(parameter, conditions, values, limit, runs, corner="tt"):
+    """A mismatch line: mean as Typ and mean ± 3σ as Min and Max."""
+    mean, sigma = plots.spread(values)
+    return characteristic(parameter, f"{conditions}, mean ± 3σ of {values.size}", "mV", {corner: values}, limit,
+                          "extracted core", runs, typ=mean, low=mean - 3 * sigma, high=mean + 3 * sigma)
 
 
 def verdict_of(run):
@@ -185,15 +192,16 @@ def characteristics(s1, s2):
 
     crossings = sorted({corner for found in s2.values() for corner in found})
 
-    def psrr(name):
-        found = bench("D1", "psrr", name, LOCKED)
-        found.update(bench("D2", "psrr", name, crossings))
-        return found
-
     def both_runs(bench_name, name):
         found = bench("S1", bench_name, name, LOCKED)
         found.update(bench("S2", bench_name, name, crossings))
         return found
+
+    def psrr(name):
+        return both_runs("psrr", name)
+
+    def least_at_tt(name):
+        return min(over(name)["tt"])
 
     offset, feedthrough = samples("offset_mv"), samples("feedthrough_pct")
     offset_mean, offset_sigma = plots.spread(offset)
@@ -219,19 +227,33 @@ def characteristics(s1, s2):
         characteristic("Offset referred to X, lo", "Y 200 mV DC, untrimmed, mean ± 3σ of 30", "mV", {"tt": offset},
                        "±10", x, "S1", typ=offset_mean, low=offset_mean - 3 * offset_sigma,
                        high=offset_mean + 3 * offset_sigma),
+        spread_line("Offset referred to X, lo", "Y 200 mV DC, untrimmed, tt", samples("offset_mv", bench="offset"),
+                    "±7 (own)", "S1"),
+        spread_line("Offset referred to X, lo", "Y 200 mV DC, untrimmed, slow_cold",
+                    samples("offset_mv", "D2", "offset", "slow_cold"), "", "D2", "slow_cold"),
+        spread_line("Offset referred to X, lo", "Y 200 mV DC, untrimmed, fast_hot",
+                    samples("offset_mv", "D2", "offset", "fast_hot"), "", "D2", "fast_hot"),
         characteristic("Carrier feedthrough, hi", "X = 0, Y 200 mV at 50 kHz, of 400 mV, least sample, mean and "
                        "mean + 3σ of 30", "%", {"tt": feedthrough}, "≤ 7.94", x, "S1", typ=feed_mean,
                        low=np.min(feedthrough), high=feed_mean + 3 * feed_sigma),
         characteristic("X-referred noise, lo", "50 kHz, Y 200 mV DC, from .noise", "nV/√Hz",
                        bench("D1", "noisebreak", "vn_total_nv", LOCKED), "≤ 150 (stretch, missed)", x, "D1"),
         characteristic("Supply to output, lo", "VDD to OUT − VCM, 1 kHz", "dB",
-                       psrr("psrr_out_1k_db"), "", x, "D1, D2"),
+                       psrr("psrr_out_1k_db"), "", x, "S1, S2"),
         characteristic("Supply to output, lo", "VDD to OUT − VCM, 50 kHz", "dB",
-                       psrr("psrr_out_50k_db"), "", x, "D1, D2"),
+                       psrr("psrr_out_50k_db"), "", x, "S1, S2"),
+        characteristic("Supply to output, lo", "VDD to OUT − VCM, 1 MHz", "dB",
+                       over("ripple_1m_lo"), "≥ 15 (own, missed)", x, "S1, S2"),
+        characteristic("Supply to output, hi", "VDD to OUT − VCM, 1 MHz", "dB",
+                       over("ripple_1m_hi"), "≥ 15 (own, missed)", x, "S1, S2"),
+        characteristic("Supply to output, lo", "VDD to OUT − VCM, least from 1 Hz to 10 MHz", "dB",
+                       over("ripple_min_lo"), "≥ 3 (own)", x, "S1, S2"),
+        characteristic("Supply to output, hi", "VDD to OUT − VCM, least from 1 Hz to 10 MHz", "dB",
+                       over("ripple_min_hi"), "≥ 3 (own)", x, "S1, S2"),
         characteristic("PSRR referred to X, lo", "against X to OUT at Y 200 mV, 1 kHz", "dB",
-                       psrr("psrr_1k_db"), "", x, "D1, D2"),
+                       psrr("psrr_1k_db"), "", x, "S1, S2"),
         characteristic("PSRR referred to X, lo", "against X to OUT at Y 200 mV, 50 kHz", "dB",
-                       psrr("psrr_50k_db"), "", x, "D1, D2"),
+                       psrr("psrr_50k_db"), "", x, "S1, S2"),
         characteristic("Odd-harmonic response", "X at 3, 5 or 7 × 50 kHz, Y at 50 kHz, largest", "dB",
                        {corner: max(figure("D1", "harmonics", corner, f"h{n}_db") for n in (3, 5, 7)) for corner in LOCKED},
                        "", x, "D1"),
@@ -241,6 +263,14 @@ def characteristics(s1, s2):
                        bench("S1", "model", "gain_err_pct", LOCKED, "command.log"), "±3", "model, extracted core", "S1"),
         characteristic("Supply current", "idle, IREF not included", "µA", over("supply_current"), "≤ 50", x, "S1, S2"),
         characteristic("Amplifier phase margin", "2 pF load", "°", over("amp_phase_margin"), "≥ 55", x, "S1, S2"),
+        characteristic("Amplifier phase margin", "0.3, 2 and 5 pF on OUT", "°", over("amp_pm_load"), "≥ 55 (own)",
+                       x, "S1, S2", typ=least_at_tt("amp_pm_load")),
+        characteristic("Amplifier gain margin", "0.3, 2 and 5 pF on OUT", "dB", over("amp_gm_load"), "≥ 10 (own)",
+                       x, "S1, S2", typ=least_at_tt("amp_gm_load")),
+        characteristic("Sample error", "2 pF reset to VSS or VDD, 2 µs acquisition, OUT ± full scale", "mV",
+                       over("kickback"), "≤ 0.4 (own)", x, "S1, S2"),
+        characteristic("Acquisition time", "2 pF reset to VSS or VDD, to 0.4 mV, OUT ± full scale", "µs",
+                       both_runs("kickback", "kickback_settle_us"), "", x, "S1, S2"),
         characteristic("CMFB phase margin", "", "°", over("cmfb_phase_margin"), "≥ 45", x, "S1, S2"),
         characteristic("Start-up", "10 µs supply ramp, to 4 mV of full-scale output", "µs", over("startup"), "≤ 100", x, "S1, S2"),
         characteristic("Range-change settling", "1 nF / 1 MΩ inputs, 20 µs running mean, to 4 mV", "µs", over("rng_settle"),
@@ -345,6 +375,7 @@ def draw_plots():
     plots.transfer(spec / "dcgrid" / "tt", doc / "transfer.png")
     plots.linearity([spec / "dcgrid" / corner for corner in LOCKED], doc / "linearity.png")
     plots.frequency([spec / "bandwidth" / corner for corner in LOCKED], doc / "frequency.png")
+    plots.rejection([spec / "psrr" / corner for corner in LOCKED], doc / "rejection.png")
     plots.histograms(spec / "mismatch", doc / "mismatch_histograms.png")
     plots.noise(folder("D1", "noisebreak", "tt") / "post.log", doc / "noise.png")
     plots.harmonics(folder("D1", "harmonics", "tt") / "post.log", doc / "harmonics.png")
@@ -354,6 +385,12 @@ def draw_plots():
 
 
 # ---- document -----------------------------------------------------------------
+
+def both_settle(crossings):
+    found = {corner: figure("S1", "kickback", corner, "kickback_settle_us") for corner in LOCKED}
+    found.update({corner: figure("S2", "kickback", corner, "kickback_settle_us") for corner in crossings})
+    return found
+
 
 def fields():
     s1, s2 = rows("S1"), rows("S2")
@@ -385,15 +422,20 @@ def fields():
         "kp_ua": number(tt["kp_ua"]),
     }
     for corner in LOCKED:
-        found[f"psrr_out_1k_{corner}"] = number(figure("D1", "psrr", corner, "psrr_out_1k_db"))
-        found[f"psrr_out_50k_{corner}"] = number(figure("D1", "psrr", corner, "psrr_out_50k_db"))
-    crossing_folders = sorted(path.name for path in (RUNS["D2"][1] / "spec" / "psrr").glob("*") if path.is_dir())
-    if len(crossing_folders) != len(crossings):
-        raise MeasureError(f"the crossing supply-rejection run holds {len(crossing_folders)} corners, not {len(crossings)}")
-    at_50k = {corner: figure("D1", "psrr", corner, "psrr_out_50k_db") for corner in LOCKED}
-    at_50k.update({corner: figure("D2", "psrr", corner, "psrr_out_50k_db") for corner in crossings})
+        found[f"psrr_out_1k_{corner}"] = number(figure("S1", "psrr", corner, "psrr_out_1k_db"))
+        found[f"psrr_out_50k_{corner}"] = number(figure("S1", "psrr", corner, "psrr_out_50k_db"))
+    crossing_folders = sorted(path.name for path in (RUNS["S2"][1] / "spec" / "psrr").glob("*") if path.is_dir())
+    if crossing_folders != crossings:
+        raise MeasureError(f"the crossing supply-rejection runs are {', '.join(crossing_folders)}, not {', '.join(crossings)}")
+    at_50k = {corner: figure("S1", "psrr", corner, "psrr_out_50k_db") for corner in LOCKED}
+    at_50k.update({corner: figure("S2", "psrr", corner, "psrr_out_50k_db") for corner in crossings})
     weakest = min(at_50k, key=at_50k.get)
     found["psrr_out_50k_worst"], found["psrr_out_50k_worst_corner"] = number(at_50k[weakest]), weakest
+    at_1m = {corner: min(values) for table in (s1, s2) for name in ("ripple_1m_lo", "ripple_1m_hi")
+             for corner, values in row(table, name).items()}
+    found["ripple_1m_least"] = number(min(at_1m.values()))
+    settle = [value for value in both_settle(crossings).values()]
+    found["acquisition_most"] = number(max(settle), 2)
     settling = [value for table in (s1, s2) for values in row(table, "rng_settle").values() for value in values]
     found["rng_settle_least"], found["rng_settle_most"] = number(min(settling), 2), number(max(settling), 2)
     for n in (3, 5, 7):

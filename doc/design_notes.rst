@@ -360,25 +360,35 @@ but the bandwidth at slow_cold fell to 372 kHz. A capacitively coupled nfet sink
 driven from D2, doubled the output stage's gm but gave 43.6° at 5 pF, because the
 load still set the output pole. The fix takes the load out of the loop. A 50 kΩ
 res_high_po resistor now joins the amplifier's drive node to OUT, and the divider
-senses the drive node. The load then adds at most 20 uS beside the output pfet's
-78 uS, so the output pole no longer follows it. With the nulling resistor at 245 kΩ
-the margins read 11.6 dB and 56.9° at the locked corners and 11.3 dB and 56.0° at
-the crossings, with the bandwidth at 463 and 416 kHz. A 100 kΩ resistor gave more
-margin but only 397 kHz of bandwidth, and 25 kΩ gave 49.4° at 5 pF.
+senses the drive node. The load then adds at most 20 uS beside the output stage's
+gm, so the output pole no longer follows it. A 100 kΩ resistor gave more margin but
+left 397 kHz of bandwidth, and 25 kΩ gave 49.4° at 5 pF. With the class-AB stage of
+note 26 and a 170 kΩ nulling resistor the loop holds 11.6 dB and 59.0° or more at
+every load, corner and crossing (``signoff run``, both channel configurations).
 
 26. Sampling kickback
 ---------------------
 
 A 2 pF capacitor reset to VDD and connected to OUT at VCM − full scale turns the
-output pfet off, and the 7 uA sinks then slew OUT for about 0.4 us. The error at
-the end of a 2 us acquisition read 2.7 mV at tt and 9.0 mV at slow_cold (kickback
-testbench). A sink boost now senses a 1/10 copy of the output pfet's current and
-sinks up to about 15 uA while that current is under about 2.5 uA. It is off in
-operation and cost 1.05 uA of supply at tt. The figure fell to 0.72 mV at tt and
-0.39 mV at slow_cold, but rose to 1.03 mV at fast_hot, because D2 still rises by up
-to 0.28 V while the pfet is off and OUT undershoots by about 100 mV as it returns.
-Six other versions of the boost and a D2 clamp are recorded in Godquar sampling
-kickback, and the row stands in signoff/pending.
+output pfet off, and the 7 uA class-A sinks then slew OUT for about 0.4 us. The
+error at the end of a 2 us acquisition read 2.7 mV at tt and 9.0 mV at slow_cold
+(kickback testbench). Five boost circuits that sense the pfet's current or couple
+D2 to an extra sink brought slow_cold under 0.4 mV but left 1.0 to 2.3 mV at
+fast_hot, because D2 still rose by up to 0.28 V while the pfet was off, and OUT
+undershot by about 100 mV as D2 came back. The output stage is now class AB. A
+floating pfet and nfet pair between the two output gates, biased from two diode
+stacks at each rail, forms translinear loops that hold 7.4 to 8.2 uA at rest, and
+moves the sink's gate with D2, so neither device turns off and D2 moves by tens of
+mV. The pair's 0.25 uA is drawn from D2. A plain sink of the same current on D1 gave
+1.3 mV at OUT with zero input and 35 dB of supply rejection at 50 kHz at slow_cold,
+because it saw 0.55 V more drain voltage than the sink on NG. A copy of the floating
+pair on D1 now puts its sink at the voltage of NG. The first diode stacks left the
+VB3 sink 0.07 V from VSS at slow_cold, so the pair devices and their diodes were
+made 16 times wider at the same ratios. With the 80/18 mirror the sample then read
+0.22 mV at the locked corners but 0.56 mV at ff, 1.98 V, 70 C with high passives,
+a tail of the mirror's pole near 0.45 MHz. Mirror stacks of half the area (56/12.6)
+give 0.20 mV or less at every corner and crossing, and raise the σ of the 120-sample
+offset from 1.91 to 2.14 mV (``signoff run``, both channel configurations).
 
 27. Supply ripple above the crossover
 -------------------------------------
@@ -387,11 +397,15 @@ The swept attenuation from VDD to OUT − VCM fell to 1.6 dB at 3.2 MHz in lo an
 −4.1 dB in hi at slow_cold, from the loop peaking of note 25, and read only 7.8 dB
 at 1 MHz at fast_hot (psrr testbench, 2 pF). The isolation resistor removes the
 peaking and low-passes the drive node with the ADC load, so the least attenuation to
-10 MHz is now 6.2 dB at the locked corners and 5.3 dB at the crossings. The 1 MHz
-figure stays at 6.5 to 7.1 dB at fast_hot, because the mirror pole near 0.45 MHz
-ends the supply replica's cancellation. Only a mirror of a quarter of the area met
-15 dB, at the cost of the gain margin, the bandwidth and the offset (Godquar supply
-ripple at 1 MHz).
+10 MHz is now 5.9 dB or more at every corner and crossing. Three times the area of
+the load's degeneration resistors (note 29) at first took it to 2 dB near 1 MHz,
+through their capacitance to the substrate, and with their body at VDD (an n-well
+under them) it came back. The 1 MHz figure stays at 6.6 to 11.2 dB. In scratch
+copies of the psrr run at fast_hot, feeding the amplifier, the load or the replica
+alone from a quiet supply raised it only from 8.0 dB to 9.0, 11.2 and 11.3 dB, so the
+ripple reaches OUT through every block near the amplifier's crossover. The attempts
+are recorded in Godquar supply ripple at 1 MHz, and the two rows stand in
+signoff/pending.
 
 28. Offset breakdown
 --------------------

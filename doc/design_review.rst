@@ -213,11 +213,11 @@ layout and the other blocks as schematic.
 4. Review of the signed-off channel
 -----------------------------------
 
-The signed-off channel was run as an integrating chip team would run it, at the ADC's
-real loads, with its switched sampling capacitor, with more mismatch draws, and from a
-fresh clone. The table below gives each finding with the testbench or run that now
-covers it. The figures after the fix come from ``signoff run signoff/godquar.toml``
-and ``signoff run signoff/godquar_crossings.toml``, core extracted, unless named.
+The findings below come from runs of the signed-off channel at the ADC's real loads,
+with its switched sampling capacitor, with more mismatch draws, and from a fresh
+clone. The table gives each finding with the testbench or run that now covers it.
+The figures after the fix come from ``signoff run signoff/godquar.toml`` and
+``signoff run signoff/godquar_crossings.toml``, core extracted, unless named.
 
 .. list-table::
    :header-rows: 1
@@ -233,24 +233,33 @@ and ``signoff run signoff/godquar_crossings.toml``, core extracted, unless named
        slow_cold, and with 5 pF 43.2° of phase margin at fast_hot, from the shelf
        of the nulling resistor's lead zero.
      - Serious
-     - A 50 kΩ isolation resistor keeps the ADC load out of the loop, and the
-       nulling resistor is 245 kΩ. The loop holds 11.3 dB and 56.0° or more over
-       0.3 to 5 pF at every corner and crossing (design note 25).
+     - A 50 kΩ isolation resistor keeps the ADC load out of the loop, the output
+       stage is class AB and the nulling resistor is 170 kΩ. The loop holds
+       11.6 dB and 59.0° or more over 0.3 to 5 pF at every corner and crossing,
+       and the bandwidth 463 kHz or more (design note 25).
      - stability with cload 0.3, 2 and 5 pF (amp_pm_load, amp_gm_load), every
        corner and crossing, and the gain-margin tests of the measurement package
    * - 16
      - A 2 pF capacitor reset to VDD and connected to OUT at VCM − full scale was
        8.7 mV off after 2 us at slow_cold, because the 7 uA class-A sinks slew it.
      - Serious
-     - A current-sensed sink boost (design note 26) brings slow_cold to 0.39 mV and
-       tt to 0.72 mV. fast_hot reads 1.03 mV and the crossings up to 5.49 mV, so the
-       row stands in signoff/pending with seven attempts (Godquar sampling kickback).
+     - The output stage is class AB, with a translinear floating control between
+       its gates and a copy of it on the mirror diode, and the mirror stacks are
+       half the area (design note 26). The sample reads 0.20 mV or less at every
+       corner and crossing, and settles to 0.4 mV within 1.83 us.
      - kickback (kickback), every corner and crossing
    * - 17
-     - OFFSET_CASE
+     - The offset row read −7.3 to +8.3 mV on its 30 samples, and other draws up to
+       12.2 mV at fast_hot, because σ (2.4 to 3.5 mV) was close to its 3.3 mV
+       budget.
      - Serious
-     - OFFSET_FIX
-     - OFFSET_COVER
+     - The breakdown (design note 28) put the CMFB trims, the core and the load's
+       degeneration resistors first. The trims, the core devices and the
+       resistors now have twice to nine times the area. offset_120 reads −6.4 to
+       +6.4 mV (σ 2.14 mV), the offset row −5.4 to +5.4 mV, and 30 samples at
+       slow_cold and fast_hot −5.0 to +4.9 and −6.1 to +6.2 mV.
+     - offset (offset_120, 120 samples at tt), mismatch (offset), and the offset
+       runs of make datasheet at slow_cold and fast_hot
    * - 18
      - On a fresh clone with an empty HOME, ``make test`` and ``make model`` stopped
        for want of pytest and scipy, because only .ci/run built the virtual
@@ -266,15 +275,17 @@ and ``signoff run signoff/godquar_crossings.toml``, core extracted, unless named
      - Moderate
      - It stands in signoff/pending under the own key noise_stretch, with the
        analysis and three attempts in Godquar X-referred noise. 150 nV/√Hz would
-       take about 6 times the core current even with a silent amplifier.
+       take about 6 times the core current even with a silent amplifier. The
+       channel now reads 395 nV/√Hz.
      - noise (stretch row), signoff/pending as CI prints it
    * - 27
      - The attenuation from VDD to OUT − VCM fell to 1.6 dB in lo and −4.1 dB in hi
        near 3.2 MHz at slow_cold, and read 7.8 dB at 1 MHz at fast_hot.
      - Serious
      - With the peaking removed (finding 15) the least attenuation to 10 MHz is
-       5.3 dB or more at every corner and crossing. 1 MHz reads 6.5 dB or more
-       against 15 dB, so those two rows stand in signoff/pending with five attempts
-       and the supply filter an integrator needs (Godquar supply ripple at 1 MHz).
+       5.9 dB or more at every corner and crossing. 1 MHz reads 6.6 dB or more
+       against 15 dB, so those rows stand in signoff/pending with eight attempts
+       and the supply filter an integrator needs (Godquar supply ripple at 1 MHz,
+       and the datasheet, section 4).
      - psrr (ripple_min_lo, ripple_min_hi, ripple_1m_lo, ripple_1m_hi), every
        corner and crossing

@@ -27,6 +27,8 @@ BANDWIDTH_LIMIT_HZ    = 400e3
 OFFSET_LIMIT_MV       = 10.0
 FEEDTHROUGH_LIMIT_PCT = 7.94
 NOISE_GOAL_NV         = 150.0
+RIPPLE_1M_LIMIT_DB    = 15.0
+RIPPLE_LIMIT_DB       = 3.0
 
 # ---- plot settings ---------------------------------------------------------
 SIZE             = (5.0, 3.2)
@@ -290,6 +292,32 @@ def frequency(folders, output, source="extracted core"):
     return _finish(figure, f"X to OUT, Y at full scale, {source}, {corners}", output)
 
 
+def supply_response(path):
+    """Frequency and attenuation in dB from VDD to OUT - VCM of one range of the psrr testbench."""
+    table = read(path, ["frequency", "real_x", "imag_x", "real_vdd", "imag_vdd"])
+    return table["frequency"], figures.rejection(np.ones_like(table["frequency"]), table["real_vdd"] + 1j * table["imag_vdd"])
+
+
+def rejection(folders, output, source="extracted core"):
+    """Attenuation from VDD to OUT - VCM against frequency, lo and hi range, per corner folder."""
+    if not folders:
+        raise MeasureError("rejection needs at least one run folder")
+    sweeps = {(Path(folder).name, name): supply_response(Path(folder) / f"psrr_{name}.txt") for folder in folders for name in RANGES}
+    figure, axis = _figure()
+    for folder in folders:
+        corner = Path(folder).name
+        for name, style in zip(RANGES, ("-", "--")):
+            sweep, attenuation = sweeps[corner, name]
+            axis.semilogx(sweep, attenuation, ls=style, color=CORNER_COLOURS.get(corner), label=f"{corner} {name}")
+    axis.axhline(RIPPLE_LIMIT_DB, color=LIMIT_COLOUR, ls="--", lw=0.8, label="3 dB minimum to 10 MHz")
+    axis.plot([1e6], [RIPPLE_1M_LIMIT_DB], marker="v", color=LIMIT_COLOUR, ls="none", label="15 dB at 1 MHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VDD to OUT - VCM, attenuation (dB)")
+    axis.legend(loc="lower left", ncol=2)
+    corners = ", ".join(Path(folder).name for folder in folders)
+    return _finish(figure, f"Supply attenuation at OUT, 2 pF, {source}, {corners}", output)
+
+
 def histograms(folder, output, corner="tt", source="extracted core"):
     """Offset and feedthrough histograms of the mismatch samples in a mismatch run folder."""
     logs = sample_logs(folder, corner)
@@ -404,6 +432,8 @@ def _run(plot, inputs, output, options):
         return linearity(inputs, output, **titles)
     if plot == "frequency":
         return frequency(inputs, output, **titles)
+    if plot == "rejection":
+        return rejection(inputs, output, **titles)
     if plot == "histograms":
         return histograms(inputs[0], output, **titles)
     if plot == "noise":
@@ -417,6 +447,7 @@ def _run(plot, inputs, output, options):
 INPUTS = {"transfer":   (1, 1),
           "linearity":  (1, None),
           "frequency":  (1, None),
+          "rejection":  (1, None),
           "histograms": (1, 1),
           "noise":      (1, 1),
           "harmonics":  (1, 2),
@@ -437,7 +468,7 @@ def main(arguments):
     fewest, most = INPUTS[options.plot]
     if not output.endswith(".png") or len(inputs) < fewest or (most and len(inputs) > most):
         parser.error(f"{options.plot} takes {fewest} to {most or 'any number of'} inputs and then OUTPUT.png")
-    if options.corner and options.plot in ("linearity", "frequency"):
+    if options.corner and options.plot in ("linearity", "frequency", "rejection"):
         parser.error(f"{options.plot} takes its corners from the folder names, so --corner does not apply")
     if options.sfdr is not None and options.plot != "spectrum":
         parser.error("--sfdr applies to the spectrum plot only")

@@ -166,6 +166,31 @@ def test_frequency(tmp_path):
     check_png(plots.frequency([tmp_path / corner for corner in CORNERS], tmp_path / "frequency.png"))
 
 
+def write_psrr(folder, leak):
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = np.logspace(0, 7, 141)
+    for name in ("lo", "hi"):
+        from_vdd = leak * (1 + 1j * frequency / 300e3)
+        lines = ["frequency real_x imag_x real_vdd imag_vdd"]
+        lines += [f"{f:.6e} 4 0 {v.real:.6e} {v.imag:.6e}" for f, v in zip(frequency, from_vdd)]
+        (folder / f"psrr_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_supply_response_is_the_attenuation(tmp_path):
+    write_psrr(tmp_path, 1e-3)
+    sweep, attenuation = plots.supply_response(tmp_path / "psrr_lo.txt")
+    assert attenuation[0] == pytest.approx(60, abs=0.01)
+    index = np.argmin(abs(sweep - 3e6))
+    assert attenuation[index] == pytest.approx(60 - 20 * np.log10(abs(1 + 1j * sweep[index] / 300e3)), abs=0.01)
+    assert attenuation[index] < 45
+
+
+def test_rejection(tmp_path):
+    for corner, leak in zip(CORNERS, (1e-3, 3e-3, 2e-3)):
+        write_psrr(tmp_path / corner, leak)
+    check_png(plots.rejection([tmp_path / corner for corner in CORNERS], tmp_path / "rejection.png"))
+
+
 def test_histograms(tmp_path):
     write_samples(tmp_path)
     check_png(plots.histograms(tmp_path, tmp_path / "histograms.png"))
@@ -196,6 +221,7 @@ def plot_calls(folder):
     return {"transfer": lambda: plots.transfer(folder, folder / "out.png"),
             "linearity": lambda: plots.linearity([folder], folder / "out.png"),
             "frequency": lambda: plots.frequency([folder], folder / "out.png"),
+            "rejection": lambda: plots.rejection([folder], folder / "out.png"),
             "histograms": lambda: plots.histograms(folder, folder / "out.png"),
             "noise": lambda: plots.noise(folder / "run.log", folder / "out.png"),
             "harmonics": lambda: plots.harmonics(folder / "run.log", folder / "out.png"),
@@ -210,6 +236,9 @@ def garble(folder, plot):
     elif plot == "frequency":
         write_ac(folder, 800e3)
         (folder / "ac_lo.txt").write_text(garbled)
+    elif plot == "rejection":
+        write_psrr(folder, 1e-3)
+        (folder / "psrr_hi.txt").write_text(garbled)
     elif plot == "histograms":
         write_samples(folder)
         (folder / "tt_sample_4" / "post.log").write_text("offset_mv = 0.4x\nfeedthrough_pct = 2\n")

@@ -380,5 +380,12 @@ needs. Attempts 1 and 2 combined would give about 340 nV/√Hz by the budget of
 section 1, an estimate that was not simulated. The core and load fall only as the
 square root of their current at a fixed overdrive, the load is bounded by headroom
 and the amplifier does not scale with them, so 150 nV/√Hz needs several times the
-supply row. The row stays in signoff/pending as out of reach, with the figure of the
-present design, 396.9 nV/√Hz.
+supply row. Attempt 1 also widens the drawn core and draws 48.0 uA, which leaves
+no room for the 1.7 uA that the class-AB output stage later took, so the design
+was kept as it was.
+
+The attempts were made before the offset and output-stage changes of the design
+notes (notes 26 and 29). With them the channel reads 395.1 nV/√Hz at tt: the core
+275.1, the load 243.5 and the amplifier with its 50 kΩ isolation resistor
+143.8 nV/√Hz (``signoff sim sim/godquar_sim.toml noisebreak --corner tt``, core
+extracted). The row stays in signoff/pending as out of reach with that figure.

@@ -11,20 +11,26 @@ gain-margin or offset rows.
 1. Cause
 --------
 
-The output pfet has its source on VDD. Its gate D2 follows VDD only as far as the
-mirror carries the supply replica's current to it, and the 80/9 mirror stacks, with
-about 10 pF on D1, have their pole near 0.45 MHz. Above that the Miller capacitor
-ties D2 to OUT, the pfet acts as a diode from VDD, and only the loop gain (about 1
-at 1 MHz) and the low-pass of the isolation resistor with the ADC load remain.
+Near 1 MHz the amplifier's loop gain is about one, so it no longer corrects what the
+supply does to the nodes and to its own output stage. The output pfet has its source
+on VDD, and its gate D2 follows VDD only as far as the mirror carries the supply
+replica's current to it. The mirror's pole lies near 0.45 MHz with 80/18 stacks, and
+by hand about twice as high with the 56/12.6 stacks kept. In scratch copies of the psrr run of the
+kept design at fast_hot, feeding the amplifier, the load or the replica alone from a
+quiet supply raised the 1 MHz attenuation only from 8.0 dB to 9.0, 11.2 and 11.3 dB
+(lo), so the ripple arrives through every block, and no single change to one block
+can add 7 dB.
 
 2. Attempts
 -----------
 
 Each attempt was simulated with ``signoff sim signoff/godquar.toml stability psrr
---corner tt,slow_cold,fast_hot -j 3 --at cload=0.3p,2p,5p``, and bandwidth with
+--corner tt,slow_cold,fast_hot --at cload=0.3p,2p,5p`` and the bandwidth with
 ``signoff sim signoff/godquar.toml bandwidth --corner slow_cold`` (core extracted,
 other blocks on their schematics). The table below gives the worst figures over the
-three corners, the ripple rows at 2 pF.
+three corners, the ripple rows at 2 pF. Attempts 1 to 5 have the class-A output
+stage and the 80/18 mirror, attempts 6 to 8 the class-AB stage of the design notes
+(note 26).
 
 .. list-table::
    :header-rows: 1
@@ -59,23 +65,42 @@ three corners, the ripple rows at 2 pF.
      - 16.29
      - 7.62
      - 356
-   * - 5. 50 kΩ isolation resistor, 245 kΩ nulling resistor, sink boost (kept)
+   * - 5. 50 kΩ isolation resistor, 245 kΩ nulling resistor
      - 7.07
      - 6.56
      - 11.63
      - 463
+   * - 6. Class AB, 56/12.6 mirror, 170 kΩ, 50 kΩ isolation resistor (kept)
+     - 8.02
+     - 7.93
+     - 11.58
+     - 502
+   * - 7. As 6, with a 75 kΩ isolation resistor
+     - 9.30
+     - 9.20
+     - 11.98
+     - 448
+   * - 8. As 6, with a 100 kΩ isolation resistor
+     - 10.62
+     - 10.51
+     - 12.15
+     - 400
 
 Attempt 4 is the only one to meet the rows, because the smaller mirror moves its
 pole up by about four times and the replica then cancels the Miller current to
 higher frequencies. It loses the gain margin at 0.3 pF and the bandwidth row, and a
-quarter of the mirror area doubles the mirror's share of the offset. The kept design
-reads 6.45 to 13.9 dB at the crossing corners (``signoff sim
-signoff/godquar_crossings.toml psrr -j 4``).
+quarter of the mirror area would double the mirror's share of the offset, which
+offset_120 cannot take (σ 2.14 mV already with half the area). Attempts 7 and 8
+filter more of the drive node's ripple with the ADC load, but take the bandwidth to
+its limit and still miss by 4.4 dB. The kept design reads 8.0 and 7.9 dB at
+fast_hot and 6.6 dB at fs, 1.98 V, 70 C among the crossings (``signoff run
+signoff/godquar.toml`` and ``signoff run signoff/godquar_crossings.toml``).
 
 3. Supply filter
 ----------------
 
-With the kept design the attenuation at 1 MHz is at least 6.4 dB. A supply filter
+With the kept design the attenuation at 1 MHz is at least 6.6 dB. A supply filter
 that adds 10 dB at 1 MHz, for example a first-order RC with its corner below
-300 kHz, brings the channel to the 15 dB of the rows. Its series resistance must
-drop under 10 mV at the 47 uA of the channel, so it needs R ≤ 200 Ω and C ≥ 2.7 nF.
+300 kHz, brings the channel past the 15 dB of the rows. Its series resistance must
+drop under 10 mV at the 47.5 uA of the channel, so it needs R ≤ 200 Ω and
+C ≥ 2.7 nF.

@@ -2,7 +2,7 @@
 
 Godquar is a four-quadrant quarter-square multiplier for the bioimpedance channel of
 a wearable patch chip, on SKY130. It multiplies the electrode voltage X by the carrier
-reference Y and drives the product single-ended into the 2 pF sampling capacitor of an
+reference Y and drives the product single-ended into the sampling capacitor of an
 on-chip ADC. The product comes from the square law of saturated nfet_01v8 devices in
 strong inversion, so no switching mixer folds odd carrier harmonics into baseband. The
 channel runs from 1.62 to 1.98 V over 0 to 70 C.
@@ -16,9 +16,9 @@ The five leaf cells and the nets between them are shown below.
    |  |  |  |                          |
    v  v  v  v                   +------+------+
  +-------------+   A, B         | HA, HB taps |   A, B, HA, HB  +-----------+
- |    core     |--------------->|    load     |---------------->|    amp    |---> OUT
- | 8 squaring  |                | res_high_po |                 | two-stage |    (2 pF)
- | 4 triode    |                | PMOS + CMFB |                 |  Miller   |
+ |    core     |--------------->|    load     |---------------->|    amp    |-50k-> OUT
+ | 8 squaring  |                | res_high_po |                 | two-stage |   (0.3 to
+ | 4 triode    |                | PMOS + CMFB |                 | class AB  |    5 pF)
  +------^------+                +------^------+                 +-----^-----+
         | VG                           | VCM                          | VCM, RNG
  +------+------+      VQ (out)         |                              |
@@ -42,7 +42,10 @@ res_high_po string. The bias of the sources takes a copy of one trim's current, 
 the sources follow the core's common-mode current and the trims stay near 1 uA when
 the input common mode moves away from VQ. The amplifier senses the lo taps (A, B) or
 the hi taps (HA, HB) at its gates, with RNG steering only its tail currents, and gives
-OUT = VCM + 2·(tap difference).
+OUT = VCM + 2·(tap difference). Its output stage runs in class AB through a floating
+control between the two output gates, so it sinks as well as it sources, and it
+reaches OUT through a 50 kΩ isolation resistor that keeps the ADC's capacitance out
+of its loop.
 
 ## 2. Results
 
@@ -56,20 +59,20 @@ tt, with the extracted core.
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
 | range_ratio | 1.90 to 2.10 | 1.974 | 1.972 (slow_cold) |
-| linearity_lo | ≤ 2 % | 0.08 % | 0.30 % (slow_cold) |
-| linearity_hi | ≤ 2 % | 0.33 % | 1.12 % (slow_cold) |
-| bandwidth | ≥ 400 kHz | 595 kHz | 471 kHz (slow_cold) |
-| feedthrough | ≤ 7.94 % | 0.67 % (mean + 3σ) | tt only |
-| offset | ±10 mV | −7.3 to +8.3 mV (mean ± 3σ) | tt only |
-| supply_current | ≤ 50 uA | 45.8 uA | tt only |
-| function_tt | 180 to 220 mV | 200.6 mV | tt only |
-| function | 130 to 270 mV | 200.6 mV | 147.9 mV (fast_hot), 251.4 mV (slow_cold) |
-| amp_phase_margin | ≥ 55° | 66.4° | 61.3° (fast_hot) |
-| cmfb_phase_margin | ≥ 45° | 56.2° | 51.9° (fast_hot) |
-| startup | ≤ 100 us | 62.3 us | 68.6 us (slow_cold) |
-| model_gain | ±3 % | −0.064 % | −0.071 % (fast_hot) |
-| noise (stretch) | ≤ 150 nV/√Hz | 397 nV/√Hz, missed | tt only |
-| sfdr (stretch) | ≥ 50 dB | 58.7 dB (model) | 54.1 dB (slow_cold, model) |
+| linearity_lo | ≤ 2 % | 0.12 % | 0.33 % (slow_cold) |
+| linearity_hi | ≤ 2 % | 0.36 % | 1.15 % (slow_cold) |
+| bandwidth | ≥ 400 kHz | 671 kHz | 502 kHz (slow_cold) |
+| feedthrough | ≤ 7.94 % | 0.36 % (mean + 3σ) | tt only |
+| offset | ±10 mV | −5.4 to +5.4 mV (mean ± 3σ) | tt only |
+| supply_current | ≤ 50 uA | 47.5 uA | tt only |
+| function_tt | 180 to 220 mV | 201.1 mV | tt only |
+| function | 130 to 270 mV | 201.1 mV | 147.9 mV (fast_hot), 252.5 mV (slow_cold) |
+| amp_phase_margin | ≥ 55° | 68.7° | 61.9° (fast_hot) |
+| cmfb_phase_margin | ≥ 45° | 53.0° | 51.3° (slow_cold) |
+| startup | ≤ 100 us | 68.4 us | 83.7 us (slow_cold) |
+| model_gain | ±3 % | −0.061 % | −0.065 % (fast_hot) |
+| noise (stretch) | ≤ 150 nV/√Hz | 395 nV/√Hz, missed | tt only |
+| sfdr (stretch) | ≥ 50 dB | 58.9 dB (model) | 54.3 dB (slow_cold, model) |
 
 The project adds rows of its own, listed in the next table from the same run. The
 trim floor is taken with zero input in lo and the input common mode 50 mV below VQ.
@@ -80,24 +83,37 @@ scale at 1.62 V and fit OUT against the tap difference that the amplifier senses
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| function_hi (demod in hi) | 130 to 270 mV | 203.2 mV | 149.1 mV (fast_hot), 254.6 mV (slow_cold) |
-| node_headroom_hi (lowest of A, B in hi demod) | ≥ 550 mV | 721 mV | 671 mV (slow_cold) |
+| function_hi (demod in hi) | 130 to 270 mV | 203.8 mV | 149.2 mV (fast_hot), 255.7 mV (slow_cold) |
+| node_headroom_hi (lowest of A, B in hi demod) | ≥ 550 mV | 711 mV | 657 mV (slow_cold) |
 | trim_range_cold (trim current at hi grid corners, 0 C) | ≤ 4 uA | 1.01 uA | 1.04 uA (slow_cold) |
-| trim_floor (trim current, mean − 3σ) | ≥ 0.2 uA | 0.38 uA | tt only |
-| cm_zero_lo, cm_zero_hi (zero-input output) | ≤ 4 mV | 0.05 mV | 0.24 mV (fast_hot) |
-| cm_fs_shift_lo (full-scale shift) | ≤ 20 mV | 2.2 mV | 4.8 mV (slow_cold) |
-| cm_fs_shift_hi (full-scale shift) | ≤ 20 mV | 4.6 mV | 6.2 mV (slow_cold) |
+| trim_floor (trim current, mean − 3σ) | ≥ 0.2 uA | 0.34 uA | tt only |
+| cm_zero_lo, cm_zero_hi (zero-input output) | ≤ 4 mV | 0.07 mV | 0.15 mV (slow_cold) |
+| cm_fs_shift_lo (full-scale shift) | ≤ 20 mV | 2.0 mV | 5.2 mV (slow_cold) |
+| cm_fs_shift_hi (full-scale shift) | ≤ 20 mV | 4.4 mV | 5.8 mV (slow_cold) |
 | rng_settle (range change, to 4 mV) | ≤ 50 us | 19.0 us | 19.0 us (tt) |
-| swing_up, swing_down (OUT about VCM, 1.62 V) | ≥ 500 mV | 658 mV, 819 mV | 646 mV, 669 mV (fast_hot) |
-| swing_linearity (amplifier, ±500 mV, 1.62 V) | ≤ 1 mV | 0.49 mV | 0.68 mV (fast_hot) |
-| fitted_gain_lo_* (model gain, lo, each corner) | tt 19 to 21, slow_cold 24.0 to 26.6, fast_hot 14.0 to 15.5 /V | 20.08 /V | 25.31 /V (slow_cold), 14.75 /V (fast_hot) |
-| fitted_gain_hi_* (model gain, hi, each corner) | tt 9.5 to 10.5, slow_cold 12.3 to 13.6, fast_hot 7.1 to 7.8 /V | 10.22 /V | 12.95 /V (slow_cold), 7.46 /V (fast_hot) |
+| swing_up, swing_down (OUT about VCM, 1.62 V) | ≥ 500 mV | 668 mV, 840 mV | 652 mV, 672 mV (fast_hot) |
+| swing_linearity (amplifier, ±500 mV, 1.62 V) | ≤ 1 mV | 0.48 mV | 0.74 mV (fast_hot) |
+| fitted_gain_lo_* (model gain, lo, each corner) | tt 19 to 21, slow_cold 24.0 to 26.6, fast_hot 14.0 to 15.5 /V | 20.13 /V | 25.39 /V (slow_cold), 14.78 /V (fast_hot) |
+| fitted_gain_hi_* (model gain, hi, each corner) | tt 9.5 to 10.5, slow_cold 12.3 to 13.6, fast_hot 7.1 to 7.8 /V | 10.25 /V | 13.00 /V (slow_cold), 7.48 /V (fast_hot) |
+| amp_pm_load (amplifier margin, 0.3, 2 and 5 pF) | ≥ 55° | 68.7° | 61.9° (fast_hot, 2 pF) |
+| amp_gm_load (amplifier gain margin, 0.3, 2 and 5 pF) | ≥ 10 dB | 12.5 dB | 11.6 dB (slow_cold, 0.3 pF) |
+| ripple_1m_lo, ripple_1m_hi (VDD to OUT − VCM at 1 MHz) | ≥ 15 dB | 8.3 dB, 7.9 dB, missed | 8.0 dB, 7.9 dB (fast_hot) |
+| ripple_min_lo, ripple_min_hi (VDD to OUT − VCM, least to 10 MHz) | ≥ 3 dB | 7.2 dB, 6.7 dB | 7.0 dB (fast_hot), 6.7 dB (tt) |
+| kickback (2 pF reset to either rail, 2 us acquisition) | ≤ 0.4 mV | 0.04 mV | 0.15 mV (slow_cold) |
+| offset_120 (offset, mean ± 3σ of 120 samples) | ±7 mV | −6.4 to +6.4 mV | tt only |
+
+The 1 MHz supply rows are missed and stand in `signoff/pending`, with the attempts
+in `doc/attempts/ripple_1m.rst`, so the verdict of this run is SIGNOFF OPEN. The
+stretch noise row stands there under the key noise_stretch.
 
 The run `signoff run signoff/godquar_crossings.toml` holds the same limits at the six
 crossing corners of section 6, where the supply or the passives move against the
-transistors, and every row is met there. The tightest figures there are 58.1° of amplifier margin
-(slow_cold_low_rc), 419 kHz of bandwidth (fast_hot_high_rc), a demodulated output of
-147.3 to 252.4 mV and a start-up of 70.2 us (sf_cold_low_vdd). Both runs are tabled
+transistors, and every row but the two 1 MHz supply rows is met there. The tightest
+figures there are 59.0° of amplifier margin (slow_cold_low_rc, 2 pF), 11.6 dB of gain
+margin (slow_cold_high_vdd, 0.3 pF), 463 kHz of bandwidth (fast_hot_high_rc), a
+demodulated output of 147.6 to 253.1 mV, 49.1 uA of supply (fs_hot_high_vdd), a
+start-up of 90.0 us and a sample error of 0.20 mV (sf_cold_low_vdd), and 6.6 dB of
+supply attenuation at 1 MHz (fs_hot_high_vdd, missed). Both runs are tabled
 corner by corner in `doc/corners.rst`.
 
 The drawn core (`signoff run signoff/godquar_core.toml`) passes DRC in both decks and
@@ -111,16 +127,17 @@ written by `make datasheet` from the runs made in that target.
 
 The Verilog-A model (`model/godquar.va`) is fitted by the model bench to the
 transistors at each corner, with the core extracted. In the run above its
-demodulated output differs from the transistors' by −0.06 to −0.07 % at the locked
+demodulated output differs from the transistors' by −0.061 to −0.065 % at the locked
 corners, in both ranges. On a
 20 ms demodulated record of a 1 kHz envelope on the 50 kHz carrier it gives an SFDR
-of 54.1 dB (slow_cold, hi) to 86.7 dB (fast_hot, lo). The fitted-gain rows hold the
+of 54.3 dB or more (slow_cold). The fitted-gain rows hold the
 model's gain at each corner within 5 % of its characterised value (at tt, of the
 design gain), so that a change of the load or the core moves a figure of the model.
 
-The stretch noise row is missed. At tt the core gives 280 nV/√Hz of the 397 nV/√Hz
-(the triode devices more than the squaring devices) and the load 244 nV/√Hz (its
-source degeneration resistors first). These figures come from the noisebreak
+The stretch noise row is missed. At tt the core gives 275 nV/√Hz of the 395 nV/√Hz
+(the triode devices more than the squaring devices), the load 243 nV/√Hz (its
+source degeneration resistors first) and the amplifier with its isolation resistor
+144 nV/√Hz. The analysis and three attempts are recorded in `doc/attempts/noise.rst`. These figures come from the noisebreak
 testbench as `make datasheet` runs it (`signoff sim sim/godquar_sim.toml noisebreak
 --corner tt`, core extracted).
 
@@ -161,11 +178,12 @@ slow_cold and fast_hot, then writes `doc/datasheet.rst` and its plots with
 
 The datasheet testbenches below are named by no row, so they are listed only in
 `sim/godquar_sim.toml` and run one at a time, for example
-`signoff sim sim/godquar_sim.toml psrr --corner tt`.
+`signoff sim sim/godquar_sim.toml noisebreak --corner tt`. The psrr testbench, which
+sweeps the responses from X and VDD from 1 Hz to 10 MHz in both ranges, holds the
+supply rows and runs in the sign-off.
 
 | Testbench | Figures |
 |---|---|
-| psrr | Supply rejection at 1 kHz and 50 kHz in both ranges, X at zero and Y at +full scale, and the swept responses from X and VDD (1 Hz to 10 MHz) in `psrr_lo.txt` and `psrr_hi.txt` |
 | noisebreak | X-referred noise of each block and of the testbench source resistors at 50 kHz, lo range, with the total and the share of the poly resistors |
 | harmonics | Demodulated output with X at 1, 3, 5 and 7 times the carrier frequency, and each odd harmonic against the fundamental |
 
@@ -181,8 +199,8 @@ The ports of the top cell `godquar` (`cells/godquar.spice`) are listed below.
 | VQ | output | Input common-mode reference, about 0.86 V at tt, with an output resistance of 97 to 115 kΩ. It must carry no DC current |
 | RNG | input | Range select, CMOS level. Low selects lo, high selects hi |
 | IREF | input | 1 uA bias reference current, sunk by the channel |
-| VCM | input | Output mid-scale reference from the ADC, 0.85 to 0.925 V. It returns the feedback divider current through 200 kΩ from OUT |
-| OUT | output | VCM + G·(XP − XN)·(YP − YN), G = 20 /V (lo) or 10 /V (hi) at tt, ±400 mV full scale, measured against the VCM pin |
+| VCM | input | Output mid-scale reference from the ADC, 0.85 to 0.925 V. It returns the feedback divider current through 200 kΩ from the amplifier |
+| OUT | output | VCM + G·(XP − XN)·(YP − YN), G = 20 /V (lo) or 10 /V (hi) at tt, ±400 mV full scale, measured against the VCM pin. It drives 0.3 to 5 pF through 50 kΩ and no DC load. A 2 pF sampling capacitor reset to either rail settles to 0.4 mV within 1.83 us |
 
 The output resistance of VQ was taken at tt, slow_cold and fast_hot from the shift of
 VQ under 0.1 uA injected into it, in a scratch operating-point testbench with every
@@ -199,20 +217,22 @@ is named.
 The conversion gain follows K·R_L, the product of the squaring devices' µ·C_ox and
 the res_high_po load, and both are high at ss and 0 C and low at ff and 70 C. The
 demodulated output of a full-scale in-phase carrier therefore reads 147.9 to
-251.4 mV over the locked corners, −26 % to +25 % of the 200.6 mV at tt. The gain
+252.5 mV over the locked corners, −26 % to +26 % of the 201.1 mV at tt. The gain
 cannot be narrowed without a loop that tracks K·R_L, which the channel does not have,
 so the ADC or the system calibration must take the spread. The range ratio holds
 within 1.97 to 1.99 at every corner.
 
-The channel draws 45.8 uA from VDD at tt, and IREF adds 1 uA from the reference,
-46.8 uA in all. The X-referred noise is 397 nV/√Hz at 50 kHz. Supply ripple reaches
-OUT − VCM attenuated by 62.6 to 67.3 dB at 1 kHz and by 49.9 to 53.4 dB at 50 kHz at
-the locked and crossing corners, except at sf, 1.62 V, 0 C, where the 50 kHz figure
-is 41.9 dB. These figures come from the psrr testbench as `make datasheet` runs it
-(`signoff sim sim/godquar_sim.toml psrr` at the locked and the crossing corners,
-core extracted). A replica of the Miller branch on the
-amplifier's mirror diode keeps the supply current of the compensation capacitor out
-of the first stage.
+The channel draws 47.5 uA from VDD at tt, and IREF adds 1 uA from the reference,
+48.5 uA in all. The X-referred noise is 395 nV/√Hz at 50 kHz. Supply ripple reaches
+OUT − VCM attenuated by 57.7 to 64.7 dB at 1 kHz and by 54.0 to 88.3 dB at 50 kHz at
+the locked and crossing corners, except at sf, 1.62 V, 0 C, where the figures are
+43.2 dB and 41.9 dB. Near 1 MHz the amplifier's loop gain is about one, and the
+attenuation falls to 6.6 to 11.2 dB there, short of the project's own 15 dB, so a
+buck regulator's ripple must be filtered before VDD (`doc/datasheet.rst`, section 4).
+It stays above 5.9 dB at every frequency up to 10 MHz. These figures come from the
+psrr testbench in the two channel runs (core extracted). A replica of the Miller
+branch on the amplifier's mirror diode keeps the supply current of the compensation
+capacitor out of the first stage.
 
 ### 5.2 Input network and range change
 
@@ -222,11 +242,9 @@ XN, YP and YN through 1 nF and biases it from VQ through 1 MΩ. VQ steps by abou
 operating-point testbench with every block from its schematic), and the inputs
 follow it with a 1 ms time constant. The load keeps the channel working while they
 do. The demodulated output, taken as a running average over one 20 us carrier
-period, settles within 4 mV (1 % of full scale) 18 to 22 us after either range
+period, settles within 4 mV (1 % of full scale) 18 to 19 us after either range
 change at every locked and crossing corner (rangestep). Most of that time is the
-averaging window itself. The 22 us comes from fs, 1.98 V, 70 C, where the running
-mean overshoots its final value by 4.1 mV after a change to hi, just outside the
-band (3.9 mV and 19 us before the supply replica of the Miller branch was added). The settling of OUT alone was not measured. Without an input
+averaging window itself. The settling of OUT alone was not measured. Without an input
 signal, the common mode alone moves the zero-input output by less than 0.5 mV.
 
 ### 5.3 VCM
@@ -242,20 +260,20 @@ schematic), not from a sign-off row.
 
 ### 5.4 Start-up
 
-OUT settles within 4 mV 57 to 68 us after a 10 us supply ramp at the locked corners
-(startup) and within 70 us at the crossings. It does not stay inside the ADC's range
-while it does. OUT follows the supply for the first 9 to 24 us, up to 1.79 V at
-fast_hot, because the amplifier's output sinks are biased last. A and B then stay low
-until the load sources come up, and as they recover OUT spikes for about 1 us at a
-time, up to 1.96 V at fast_hot and 1.78 V at tt, until about 66 us. The ADC must
-ignore OUT for 100 us after power-up.
+OUT settles within 4 mV 68 to 84 us after a 10 us supply ramp at the locked corners
+(startup) and within 90 us at the crossings. It does not stay inside the ADC's range
+while it does. OUT stays near VSS for the first 20 us, while the class-AB control of
+the output stage comes up, and then rises past its final value as A and B recover,
+up to 1.89 V at fast_hot, 1.78 V at tt and 1.95 V at ss, 1.98 V, 0 C, between 34 and
+74 us (startup.txt of the two channel runs). The ADC must ignore OUT for 100 us after
+power-up.
 
 ## 6. Tools
 
 The project needs ngspice (45 here), OpenVAF, the sky130A PDK under `$PDK_ROOT`, GNU make,
 KLayout with its Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python`),
 Magic and Netgen, Python 3 with numpy, scipy, matplotlib and pytest (installed by
-`.ci/run` from `requirements.txt` into `.venv`), and `signoff`, the project's
+the Makefile from `requirements.txt` into `.venv` on first use), and `signoff`, the project's
 sign-off command. `signoff run signoff/godquar.toml` runs every testbench at every
 corner and holds each figure to its row. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in
