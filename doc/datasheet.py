@@ -242,14 +242,10 @@ def characteristics(s1, s2):
                        psrr("psrr_out_1k_db"), "", x, "S1, S2"),
         characteristic("Supply to output, lo", "VDD to OUT − VCM, 50 kHz", "dB",
                        psrr("psrr_out_50k_db"), "", x, "S1, S2"),
-        characteristic("Supply to output, lo", "VDD to OUT − VCM, 1 MHz", "dB",
-                       over("ripple_1m_lo"), "≥ 15 (own, missed)", x, "S1, S2"),
-        characteristic("Supply to output, hi", "VDD to OUT − VCM, 1 MHz", "dB",
-                       over("ripple_1m_hi"), "≥ 15 (own, missed)", x, "S1, S2"),
-        characteristic("Supply to output, lo", "VDD to OUT − VCM, least from 1 Hz to 10 MHz", "dB",
-                       over("ripple_min_lo"), "≥ 3 (own)", x, "S1, S2"),
-        characteristic("Supply to output, hi", "VDD to OUT − VCM, least from 1 Hz to 10 MHz", "dB",
-                       over("ripple_min_hi"), "≥ 3 (own)", x, "S1, S2"),
+        *[characteristic(f"Supply to output, {name}", f"VDD to OUT − VCM, {where}", "dB", over(f"ripple_{key}_{name}"),
+                         limit, x, "S1, S2")
+          for key, where, limit in (("1m", "1 MHz", "≥ 15 (own, missed)"), ("min", "least from 1 Hz to 10 MHz", "≥ 3 (own)"))
+          for name in RANGES],
         characteristic("PSRR referred to X, lo", "against X to OUT at Y 200 mV, 1 kHz", "dB",
                        psrr("psrr_1k_db"), "", x, "S1, S2"),
         characteristic("PSRR referred to X, lo", "against X to OUT at Y 200 mV, 50 kHz", "dB",

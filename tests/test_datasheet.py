@@ -39,12 +39,13 @@ def test_psrr_of_each_range(tmp_path, lo_leak, hi_leak):
     assert found["psrr_hi_out_50k_db"] == pytest.approx(expected_rejection(1, hi_leak, 50e3) + 20 * np.log10(pole), abs=0.01)
 
 
-def test_psrr_sweep_that_misses_a_frequency_fails(tmp_path):
+@pytest.mark.parametrize("low, high, points, message", [(4, 7, 61, "outside the sweep"), (0, 6.5, 131, "short of")])
+def test_psrr_sweep_that_misses_a_frequency_fails(tmp_path, low, high, points, message):
     write_psrr(tmp_path, "lo", 4, 4e-4)
-    frequency = np.logspace(4, 7, 61)
+    frequency = np.logspace(low, high, points)
     write(tmp_path / "psrr_hi.txt", {"frequency": frequency, "real_x": 0 * frequency + 2, "imag_x": 0 * frequency,
                                      "real_vdd": 0 * frequency + 1e-3, "imag_vdd": 0 * frequency})
-    with pytest.raises(MeasureError, match="outside the sweep"):
+    with pytest.raises(MeasureError, match=message):
         benches.psrr(tmp_path)
 
 
@@ -75,15 +76,6 @@ def test_psrr_finds_the_supply_peaking(tmp_path, lo_peak, hi_peak):
     assert found["psrr_out_1m_db"] == pytest.approx(lo(1e6), abs=0.05)
     assert found["psrr_hi_out_1m_db"] == pytest.approx(hi(1e6), abs=0.05)
     assert (found["psrr_hi_out_min_db"] < 0) == (hi_peak > 1)
-
-
-def test_psrr_sweep_short_of_10_mhz_fails(tmp_path):
-    write_psrr(tmp_path, "lo", 4, 4e-4)
-    frequency = np.logspace(0, 6.5, 131)
-    write(tmp_path / "psrr_hi.txt", {"frequency": frequency, "real_x": 0 * frequency + 2, "imag_x": 0 * frequency,
-                                     "real_vdd": 0 * frequency + 1e-3, "imag_vdd": 0 * frequency})
-    with pytest.raises(MeasureError, match="short of"):
-        benches.psrr(tmp_path)
 
 
 # ---- noise breakdown ---------------------------------------------------------
