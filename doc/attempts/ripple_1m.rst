@@ -19,7 +19,10 @@ by hand about twice as high with the 56/12.6 stacks kept. In scratch copies of t
 kept design at fast_hot, feeding the amplifier, the load or the replica alone from a
 quiet supply raised the 1 MHz attenuation only from 8.0 dB to 9.0, 11.2 and 11.3 dB
 (lo), so the ripple arrives through every block, and no single change to one block
-can add 7 dB.
+can add 7 dB. Within the load the whole share comes from the sources with their
+diode and degeneration (11.1 dB with those alone quiet), and 10 pF from VQ to VSS,
+which filters the input common mode that VQ sets, gave 10.4 dB in the same way.
+These scratch runs were not carried into the design.
 
 2. Attempts
 -----------
