@@ -24,6 +24,18 @@ diode and degeneration (11.1 dB with those alone quiet), and 10 pF from VQ to VS
 which filters the input common mode that VQ sets, gave 10.4 dB in the same way.
 These scratch runs were not carried into the design.
 
+The same scratch runs at tt show where the ripple turns into output. At 1 MHz the
+common mode of A and B follows VDD by 1.16 V/V, while their difference moves by only
+0.8 mV/V, and OUT − VCM moves by 0.38 V/V. The taps' common mode reaches OUT through
+the amplifier's finite common-mode rejection at that frequency, and the CMFB loop,
+which crosses over near 0.5 MHz, cannot hold it. A 10 pF capacitor from IBL to VSS
+cut the common mode to 0.18 V/V and OUT to 0.053 V/V at tt, and read 13.5 to 25 dB at
+1 MHz over the nine corners, but it works by cancelling one coupling against
+another. With 8 or 12 pF, or with the VQ capacitor above as well (9.6 dB at
+slow_cold_high_vdd), the worst corner moved and fell below 15 dB, so it was not
+adopted. A fix that holds needs the taps' common mode held near 1 MHz, or an
+amplifier that rejects it there.
+
 2. Attempts
 -----------
 
