@@ -102,6 +102,13 @@ def samples(name, run="S1", bench="mismatch", corner="tt"):
     return values
 
 
+def channel_figure(bench, name, crossings):
+    """A bench figure of both channel runs, keyed by corner."""
+    found = {corner: figure("S1", bench, corner, name) for corner in LOCKED}
+    found.update({corner: figure("S2", bench, corner, name) for corner in crossings})
+    return found
+
+
 def spread_line(parameter, conditions, values, limit, runs, corner="tt"):
     """A mismatch line: mean as Typ and mean ± 3σ as Min and Max."""
     mean, sigma = plots.spread(values)
@@ -193,9 +200,7 @@ def characteristics(s1, s2):
     crossings = sorted({corner for found in s2.values() for corner in found})
 
     def both_runs(bench_name, name):
-        found = bench("S1", bench_name, name, LOCKED)
-        found.update(bench("S2", bench_name, name, crossings))
-        return found
+        return channel_figure(bench_name, name, crossings)
 
     def psrr(name):
         return both_runs("psrr", name)
@@ -204,7 +209,6 @@ def characteristics(s1, s2):
         return min(over(name)["tt"])
 
     offset, feedthrough = samples("offset_mv"), samples("feedthrough_pct")
-    offset_mean, offset_sigma = plots.spread(offset)
     feed_mean, feed_sigma = plots.spread(feedthrough)
 
     x = "extracted core"
@@ -224,9 +228,7 @@ def characteristics(s1, s2):
                        "≥ 400", x, "S1, S2"),
         characteristic("−3 dB bandwidth, hi", "X to OUT, Y 200 mV DC", "kHz", both_runs("bandwidth", "bw_hi_khz"),
                        "≥ 400", x, "S1, S2"),
-        characteristic("Offset referred to X, lo", "Y 200 mV DC, untrimmed, mean ± 3σ of 30", "mV", {"tt": offset},
-                       "±10", x, "S1", typ=offset_mean, low=offset_mean - 3 * offset_sigma,
-                       high=offset_mean + 3 * offset_sigma),
+        spread_line("Offset referred to X, lo", "Y 200 mV DC, untrimmed, tt", offset, "±10", "S1"),
         spread_line("Offset referred to X, lo", "Y 200 mV DC, untrimmed, tt", samples("offset_mv", bench="offset"),
                     "±7 (own)", "S1"),
         spread_line("Offset referred to X, lo", "Y 200 mV DC, untrimmed, slow_cold",
@@ -382,10 +384,6 @@ def draw_plots():
 
 # ---- document -----------------------------------------------------------------
 
-def both_settle(crossings):
-    found = {corner: figure("S1", "kickback", corner, "kickback_settle_us") for corner in LOCKED}
-    found.update({corner: figure("S2", "kickback", corner, "kickback_settle_us") for corner in crossings})
-    return found
 
 
 def fields():
@@ -423,15 +421,13 @@ def fields():
     crossing_folders = sorted(path.name for path in (RUNS["S2"][1] / "spec" / "psrr").glob("*") if path.is_dir())
     if crossing_folders != crossings:
         raise MeasureError(f"the crossing supply-rejection runs are {', '.join(crossing_folders)}, not {', '.join(crossings)}")
-    at_50k = {corner: figure("S1", "psrr", corner, "psrr_out_50k_db") for corner in LOCKED}
-    at_50k.update({corner: figure("S2", "psrr", corner, "psrr_out_50k_db") for corner in crossings})
+    at_50k = channel_figure("psrr", "psrr_out_50k_db", crossings)
     weakest = min(at_50k, key=at_50k.get)
     found["psrr_out_50k_worst"], found["psrr_out_50k_worst_corner"] = number(at_50k[weakest]), weakest
     at_1m = {corner: min(values) for table in (s1, s2) for name in ("ripple_1m_lo", "ripple_1m_hi")
              for corner, values in row(table, name).items()}
     found["ripple_1m_least"] = number(min(at_1m.values()))
-    settle = [value for value in both_settle(crossings).values()]
-    found["acquisition_most"] = number(max(settle), 2)
+    found["acquisition_most"] = number(max(channel_figure("kickback", "kickback_settle_us", crossings).values()), 2)
     settling = [value for table in (s1, s2) for values in row(table, "rng_settle").values() for value in values]
     found["rng_settle_least"], found["rng_settle_most"] = number(min(settling), 2), number(max(settling), 2)
     for n in (3, 5, 7):

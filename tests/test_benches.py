@@ -18,6 +18,13 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def garble_line(path, index):
+    """Spoil one number of a written table, so that its line no longer parses."""
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].replace("e-0", "x-0", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_grid(folder, name, gain, full_scale_x):
     x, y = np.meshgrid(np.linspace(-full_scale_x, full_scale_x, 11), np.linspace(-0.2, 0.2, 11))
     x, y = x.ravel(), y.ravel()
@@ -115,9 +122,7 @@ def test_offset_matches_the_mismatch_reduction(tmp_path):
 
 def test_offset_fails_on_a_garbled_file(tmp_path):
     write_offset(tmp_path, 4, 3e-3)
-    lines = (tmp_path / "offset.txt").read_text().splitlines()
-    lines[3] = lines[3].replace("e-0", "x-0", 1)
-    (tmp_path / "offset.txt").write_text("\n".join(lines) + "\n")
+    garble_line(tmp_path / "offset.txt", 3)
     with pytest.raises(MeasureError, match="not numeric"):
         benches.offset(tmp_path)
 
@@ -288,9 +293,7 @@ def test_rangestep_needs_both_range_changes(tmp_path):
 
 def test_rangestep_fails_on_a_garbled_file(tmp_path):
     write_rangestep(tmp_path, 100e-6, 50e-6)
-    lines = (tmp_path / "rangestep.txt").read_text().splitlines()
-    lines[500] = lines[500].replace("e-0", "x-0", 1)
-    (tmp_path / "rangestep.txt").write_text("\n".join(lines) + "\n")
+    garble_line(tmp_path / "rangestep.txt", 500)
     with pytest.raises(MeasureError, match="not numeric"):
         benches.rangestep(tmp_path)
 
@@ -410,8 +413,6 @@ def test_kickback_needs_acquisitions_after_the_first(tmp_path):
 
 def test_kickback_fails_on_a_garbled_file(tmp_path):
     write_kickback_cases(tmp_path, (0.9, 0.25e-6))
-    lines = (tmp_path / "kickback_low_vdd.txt").read_text().splitlines()
-    lines[3000] = lines[3000].replace("e-0", "x-0", 1)
-    (tmp_path / "kickback_low_vdd.txt").write_text("\n".join(lines) + "\n")
+    garble_line(tmp_path / "kickback_low_vdd.txt", 3000)
     with pytest.raises(MeasureError, match="not numeric"):
         benches.kickback(tmp_path)
