@@ -83,8 +83,8 @@ xmnout    OUT    NG     VSS    VSS    sky130_fd_pr__nfet_01v8     w=11  l=2    n
 * output device turns off, and D2 has little to recover. The pair's 0.25 uA
 * is drawn from D2, so a copy of the pair and its sink draws the same from
 * D1 and keeps the mirror balanced. The copy puts its sink at the voltage of
-* NG, because 0.55 V more across a plain sink on D1 gave 1.3 mV of offset at
-* OUT and 35 dB of supply rejection at 50 kHz. Both sinks are 10/40 stacks
+* NG, because 0.55 V more across a plain sink on D1 left 35 dB of supply
+* rejection at 50 kHz at ss, 1.62 V, 0 C. Both sinks are 10/40 stacks
 * (sigma(VT) 0.17 mV), because their difference reaches the input as an
 * offset current.
 xmfp      NG     VB3    D2     VDD    sky130_fd_pr__pfet_01v8_lvt w=4   l=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58

@@ -364,7 +364,11 @@ senses the drive node. The load then adds at most 20 uS beside the output stage'
 gm, so the output pole no longer follows it. A 100 kΩ resistor gave more margin but
 left 397 kHz of bandwidth, and 25 kΩ gave 49.4° at 5 pF. With the class-AB stage of
 note 26 and a 170 kΩ nulling resistor the loop holds 11.6 dB and 59.0° or more at
-every load, corner and crossing (``signoff run``, both channel configurations).
+every load, corner and crossing. Each variant above was run with the same command,
+and the bandwidth with ``signoff sim signoff/godquar.toml bandwidth --corner
+slow_cold``, core extracted. The final figures come from ``signoff run
+signoff/godquar.toml`` and ``signoff run signoff/godquar_crossings.toml``, core
+extracted and the other blocks on their schematics.
 
 26. Sampling kickback
 ---------------------
@@ -372,21 +376,24 @@ every load, corner and crossing (``signoff run``, both channel configurations).
 A 2 pF capacitor reset to VDD and connected to OUT at VCM − full scale turns the
 output pfet off, and the 7 uA class-A sinks then slew OUT for about 0.4 us. The
 error at the end of a 2 us acquisition read 2.7 mV at tt and 9.0 mV at slow_cold
-(kickback testbench). Five boost circuits that sense the pfet's current or couple
+(``signoff sim signoff/godquar.toml kickback --corner tt,slow_cold,fast_hot``, core
+extracted, as for every kickback figure of this note unless named). Five boost circuits that sense the pfet's current or couple
 D2 to an extra sink brought slow_cold under 0.4 mV but left 1.0 to 2.3 mV at
 fast_hot, because D2 still rose by up to 0.28 V while the pfet was off, and OUT
 undershot by about 100 mV as D2 came back. The output stage is now class AB. A
 floating pfet and nfet pair between the two output gates, biased from two diode
 stacks at each rail, forms translinear loops that hold 7.4 to 8.2 uA at rest, and
 moves the sink's gate with D2, so neither device turns off and D2 moves by tens of
-mV. The pair's 0.25 uA is drawn from D2. A plain sink of the same current on D1 gave
-1.3 mV at OUT with zero input and 35 dB of supply rejection at 50 kHz at slow_cold,
-because it saw 0.55 V more drain voltage than the sink on NG. A copy of the floating
+mV. The pair's 0.25 uA is drawn from D2. A plain sink of the same current on D1 left
+35 dB of supply rejection at 50 kHz at slow_cold (psrr), because it saw 0.55 V more
+drain voltage than the sink on NG. A copy of the floating
 pair on D1 now puts its sink at the voltage of NG. The first diode stacks left the
-VB3 sink 0.07 V from VSS at slow_cold, so the pair devices and their diodes were
-made 16 times wider at the same ratios. With the 80/18 mirror the sample then read
-0.22 mV at the locked corners but 0.56 mV at ff, 1.98 V, 70 C with high passives,
-a tail of the mirror's pole near 0.45 MHz. Mirror stacks of half the area (56/12.6)
+VB3 sink 0.07 V from VSS at slow_cold (scratch operating point, every block on its
+schematic), so the pair devices and their diodes were made 16 times wider at the
+same ratios. With the 80/18 mirror the sample then read 0.13 mV at the locked
+corners but 0.54 to 0.56 mV at ff, 1.98 V, 70 C with high passives (``signoff sim
+signoff/godquar_crossings.toml kickback``), a tail of the mirror's pole near
+0.45 MHz. Mirror stacks of half the area (56/12.6)
 give 0.20 mV or less at every corner and crossing, and raise the σ of the 120-sample
 offset from 1.91 to 2.14 mV (``signoff run``, both channel configurations).
 
@@ -395,13 +402,15 @@ offset from 1.91 to 2.14 mV (``signoff run``, both channel configurations).
 
 The swept attenuation from VDD to OUT − VCM fell to 1.6 dB at 3.2 MHz in lo and
 −4.1 dB in hi at slow_cold, from the loop peaking of note 25, and read only 7.8 dB
-at 1 MHz at fast_hot (psrr testbench, 2 pF). The isolation resistor removes the
+at 1 MHz at fast_hot (``signoff sim signoff/godquar.toml psrr --corner
+tt,slow_cold,fast_hot``, 2 pF, core extracted). The isolation resistor removes the
 peaking and low-passes the drive node with the ADC load, so the least attenuation to
-10 MHz is now 5.9 dB or more at every corner and crossing. Three times the area of
-the load's degeneration resistors (note 29) at first took it to 2 dB near 1 MHz,
-through their capacitance to the substrate, and with their body at VDD (an n-well
-under them) it came back. The 1 MHz figure stays at 6.6 to 11.2 dB. In scratch
-copies of the psrr run at fast_hot, feeding the amplifier, the load or the replica
+10 MHz is now 5.9 dB or more at every corner and crossing (``signoff run`` of both
+channel configurations, core extracted). The nine times larger load degeneration
+resistors of note 29 lie over an n-well at VDD, because over the substrate their
+capacitance took the least attenuation to 3.4 dB near 1.3 MHz at tt against 6.7 dB
+(same psrr command). The 1 MHz figure stays at 6.6 to 11.2 dB. In scratch
+copies of the psrr run at fast_hot (core extracted), feeding the amplifier, the load or the replica
 alone from a quiet supply raised it only from 8.0 dB to 9.0, 11.2 and 11.3 dB, so the
 ripple reaches OUT through every block near the amplifier's crossover. The attempts
 are recorded in Godquar supply ripple at 1 MHz, and the two rows stand in

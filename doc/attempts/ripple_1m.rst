@@ -16,7 +16,8 @@ supply does to the nodes and to its own output stage. The output pfet has its so
 on VDD, and its gate D2 follows VDD only as far as the mirror carries the supply
 replica's current to it. The mirror's pole lies near 0.45 MHz with 80/18 stacks, and
 by hand about twice as high with the 56/12.6 stacks kept. In scratch copies of the psrr run of the
-kept design at fast_hot, feeding the amplifier, the load or the replica alone from a
+kept design at fast_hot (its netlist from ``signoff run signoff/godquar.toml``,
+core extracted), feeding the amplifier, the load or the replica alone from a
 quiet supply raised the 1 MHz attenuation only from 8.0 dB to 9.0, 11.2 and 11.3 dB
 (lo), so the ripple arrives through every block, and no single change to one block
 can add 7 dB. Within the load the whole share comes from the sources with their
@@ -24,7 +25,7 @@ diode and degeneration (11.1 dB with those alone quiet), and 10 pF from VQ to VS
 which filters the input common mode that VQ sets, gave 10.4 dB in the same way.
 These scratch runs were not carried into the design.
 
-The same scratch runs at tt show where the ripple turns into output. At 1 MHz the
+The same kind of scratch run at tt shows where the ripple turns into output. At 1 MHz the
 common mode of A and B follows VDD by 1.16 V/V, while their difference moves by only
 0.8 mV/V, and OUT − VCM moves by 0.38 V/V. The taps' common mode reaches OUT through
 the amplifier's finite common-mode rejection at that frequency, and the CMFB loop,

@@ -200,7 +200,7 @@ The ports of the top cell `godquar` (`cells/godquar.spice`) are listed below.
 | RNG | input | Range select, CMOS level. Low selects lo, high selects hi |
 | IREF | input | 1 uA bias reference current, sunk by the channel |
 | VCM | input | Output mid-scale reference from the ADC, 0.85 to 0.925 V. It returns the feedback divider current through 200 kΩ from the amplifier |
-| OUT | output | VCM + G·(XP − XN)·(YP − YN), G = 20 /V (lo) or 10 /V (hi) at tt, ±400 mV full scale, measured against the VCM pin. It drives 0.3 to 5 pF through 50 kΩ and no DC load. A 2 pF sampling capacitor reset to either rail settles to 0.4 mV within 1.83 us |
+| OUT | output | VCM + G·(XP − XN)·(YP − YN), G = 20 /V (lo) or 10 /V (hi) at tt, ±400 mV full scale, measured against the VCM pin. It drives 0.3 to 5 pF through 50 kΩ and no DC load. A 2 pF sampling capacitor reset to either rail settles to 0.4 mV within 1.83 us (kickback, both channel runs of section 2, core extracted) |
 
 The output resistance of VQ was taken at tt, slow_cold and fast_hot from the shift of
 VQ under 0.1 uA injected into it, in a scratch operating-point testbench with every
