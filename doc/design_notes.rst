@@ -551,3 +551,23 @@ Because the drain-side half of a load source counts about twice as much as the o
 length gave 0.456 mV² against 0.464 mV² of offset variance from the source pfets,
 so the equal halves stayed. Halves of 10 and 21.4 um stopped ngspice with "could not
 find a valid modelname", because pfet_01v8_lvt has no model bin above 20 um of length.
+
+34. Noise breakdown of the isolation resistor
+---------------------------------------------
+
+After the 50 kΩ isolation resistor was added to the top cell, the noisebreak
+testbench stopped with "noise of r.xdut.xriso.x0.rbody comes from no known block",
+because its reduction groups every noise source by the block it sits in and refuses
+one it cannot place. The resistor belongs to the amplifier's output, so its noise is
+now counted with the amplifier, and the breakdown still adds up to the total
+(``signoff sim sim/godquar_sim.toml noisebreak --corner tt``, core extracted).
+
+35. Stale core layout after a core change
+-----------------------------------------
+
+``signoff sim`` reads the core from ``build/gds/godquar_core.gds`` as it finds it, and
+only ``make layout`` redraws it. After the core's devices were doubled, runs made
+before ``make layout`` simulated the earlier layout, and their offset read σ 2.15 mV
+against 1.91 mV with the layout redrawn (offset, 120 samples, tt). Every figure of
+notes 25 to 27 was taken again after the redraw, and ``make test`` and
+``make datasheet`` draw the layout before they run.
