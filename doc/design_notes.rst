@@ -568,6 +568,7 @@ now counted with the amplifier, and the breakdown still adds up to the total
 ``signoff sim`` reads the core from ``build/gds/godquar_core.gds`` as it finds it, and
 only ``make layout`` redraws it. After the core's devices were doubled, runs made
 before ``make layout`` simulated the earlier layout, and their offset read σ 2.15 mV
-against 1.91 mV with the layout redrawn (offset, 120 samples, tt). Every figure of
-notes 25 to 27 was taken again after the redraw, and ``make test`` and
-``make datasheet`` draw the layout before they run.
+against 1.91 mV with the layout redrawn (offset, 120 samples, tt). Those runs were
+discarded, and every figure of notes 25 to 27 comes from a run whose layout matched
+the core of its day. ``make test`` and ``make datasheet`` draw the layout before
+they run.
