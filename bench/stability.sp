@@ -17,11 +17,11 @@ iref     0      iref   1u
 
 * ---- channel with opened loops ---------------------------------------------
 xcore    xp xn yp yn vg a b 0                  godquar_core
-xload    vdd 0 a b ha hb vcm ibl ibc cmo cmg   godquar_load
+xload    vdd 0 a b ha hb vcm ibl iref cmo cmg  godquar_load
 xamp     vdd 0 a b ha hb rng vcm drv fb iba    godquar_amp
 xriso    drv    out    0      sky130_fd_pr__res_high_po_0p69 l=106
 xrep     vdd 0 rng ibr vq vg                   godquar_replica
-xbias    vdd 0 iref ibr ibl ibc iba            godquar_bias
+xbias    vdd 0 iref ibr ibl iba                godquar_bias
 cwxp     xp     0      20f
 cwxn     xn     0      20f
 cwyp     yp     0      20f

@@ -8,7 +8,7 @@
 
 * ---- signal path -----------------------------------------------------------
 xcore   XP XN YP YN VG A B VSS                  godquar_core
-xload   VDD VSS A B HA HB VCM IBL IBC CMG CMG   godquar_load
+xload   VDD VSS A B HA HB VCM IBL IREF CMG CMG  godquar_load
 xamp    VDD VSS A B HA HB RNG VCM DRV DRV IBA   godquar_amp
 
 * ---- output isolation ------------------------------------------------------
@@ -18,7 +18,7 @@ xriso   DRV   OUT   VSS   sky130_fd_pr__res_high_po_0p69 l=106
 
 * ---- references ------------------------------------------------------------
 xrep    VDD VSS RNG IBR VQ VG                   godquar_replica
-xbias   VDD VSS IREF IBR IBL IBC IBA            godquar_bias
+xbias   VDD VSS IREF IBR IBL IBA                godquar_bias
 
 * ---- estimated wire load ---------------------------------------------------
 * Routing between the blocks, at about 0.1 fF/um of metal 2 over substrate.

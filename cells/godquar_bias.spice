@@ -2,7 +2,7 @@
 * godquar_bias.spice   cascoded current sinks from IREF
 * =====================================================================
 
-.subckt godquar_bias VDD VSS IREF IBR IBL IBC IBA
+.subckt godquar_bias VDD VSS IREF IBR IBL IBA
 
 * ---- reference branch -----------------------------------------------
 * Wide-swing cascode, so IREF sits at one VGS and every sink shares the bottom gate
@@ -18,8 +18,6 @@ xmnibl    XIBL   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1
 * IBL takes 2 uA, so the load source gates slew twice as fast at power-up
 xmcibl2   IBL    VCN    XIBL2  VSS    sky130_fd_pr__nfet_01v8  w=10   l=1   nf=1 ad=2.9  as=2.9  pd=20.6  ps=20.6
 xmnibl2   XIBL2  IREF   VSS    VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1 ad=1.45  as=1.45  pd=10.6  ps=10.6
-xmcibc    IBC    VCN    XIBC   VSS    sky130_fd_pr__nfet_01v8  w=10   l=1   nf=1 ad=2.9  as=2.9  pd=20.6  ps=20.6
-xmnibc    XIBC   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1 ad=1.45  as=1.45  pd=10.6  ps=10.6
 xmciba    IBA    VCN    XIBA   VSS    sky130_fd_pr__nfet_01v8  w=10   l=1   nf=1 ad=2.9  as=2.9  pd=20.6  ps=20.6
 xmniba    XIBA   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1 ad=1.45  as=1.45  pd=10.6  ps=10.6
 
