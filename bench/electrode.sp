@@ -6,6 +6,8 @@
 * The electrode adds a common mode to X only, while Y's stays at VQ. Four
 * runs, each from its operating point: no common mode, one 50 Hz period that
 * reaches +-50 mV at the pins, and a 50 mV step down and up at the pins.
+* The run with no common mode is the reference of the other three, which
+* start exactly like it.
 .include ../cells/godquar.spice
 
 .param vdd=1.8  hi=0  yamp=0.2  fsig=50k
@@ -17,7 +19,9 @@
 * ahead. The source starts 72.4 degrees late, so the pins start at zero and
 * follow a plain sine with no decaying term.
 .param cmgain=0.3024  cmlead=72.41
-.param stepat=20u
+* The step waits 100 us for the channel to settle from its operating point,
+* and the record runs 3 ms past it, for the pins to decay to 2.5 mV.
+.param stepat=100u
 
 vdd      vdd    0      {vdd}
 iref     0      iref   1u
@@ -61,7 +65,7 @@ set wr_vecnames
 set wr_singlescale
 
 save v(out) v(vcm)
-tran 200n 100u 0 200n
+tran 200n 200u 0 200n
 wrdata quiet.txt v(out) v(vcm)
 
 alterparam cmsine=1
@@ -74,13 +78,13 @@ alterparam cmsine=0
 alterparam cmstep=-1
 reset
 save v(out) v(vcm) v(vq) v(xp) v(xn)
-tran 200n 400u 0 200n
+tran 200n 3.1m 0 200n
 wrdata step_down.txt v(out) v(vcm) v(vq) v(xp) v(xn)
 
 alterparam cmstep=1
 reset
 save v(out) v(vcm) v(vq) v(xp) v(xn)
-tran 200n 400u 0 200n
+tran 200n 3.1m 0 200n
 wrdata step_up.txt v(out) v(vcm) v(vq) v(xp) v(xn)
 rusage time
 .endc

@@ -21,7 +21,7 @@ rvcm     vcms   vcm    10k
 vrngsrc  rngs   0      pwl(0 0 {up} 0 {up+1n} {vdd} {down} {vdd} {down+1n} 0)
 rrng     rngs   rng    10k
 
-* ---- in-phase carriers, lo-range full scale on X ---------------------------
+* ---- in-phase carriers, X at the lo full scale unless xamp is set ----------
 vxp      xps    0      sin(0 {xamp/2} {fsig})
 vxn      xns    0      sin(0 {-xamp/2} {fsig})
 vyp      yps    0      sin(0 {yamp/2} {fsig})

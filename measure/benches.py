@@ -22,6 +22,7 @@ STARTUP_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
 RANGESTEP_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
 RANGESTEP_GRID = 1e-6
 RANGESTEP_HOLD = 200e-6
+RANGESTEP_GUARD = 1e-6
 CM_OFFSETS = {"below": -0.05, "nominal": 0.0, "above": 0.05}
 SWING_WINDOW = 0.5
 PSRR_FREQUENCIES = {"1k": 1e3, "50k": 50e3}
@@ -38,10 +39,23 @@ KICKBACK_CASES = ("high_vss", "high_vdd", "low_vss", "low_vdd")
 KICKBACK_TOLERANCE = 1e-3 * figures.FULL_SCALE_OUT
 KICKBACK_FIRST = 2
 KICKBACK_LEAD = 10e-9
+ELECTRODE_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
+ELECTRODE_GRID = 0.2e-6
+ELECTRODE_STEP = 0.025
+# The reference must repeat from one carrier period to the next within this.
+ELECTRODE_REPEAT = 1e-3
 
 
 def _output(table):
     return table["v(out)"] - table["v(vcm)"]
+
+
+def _node_common_mode(table):
+    return 0.5 * (table["v(xdut.a)"] + table["v(xdut.b)"]) - table["v(vcm)"]
+
+
+def _pins_common_mode(table):
+    return 0.5 * (table["v(xp)"] + table["v(xn)"]) - table["v(vq)"]
 
 
 def grid(folder, name, extra=()):
@@ -97,7 +111,9 @@ def demod(folder):
     level = figures.mean(table["time"], _output(table), DEMOD_START, stop)
     window = (table["time"] >= DEMOD_START) & (table["time"] <= stop)
     lowest = min(np.min(table["v(xdut.a)"][window]), np.min(table["v(xdut.b)"][window]))
-    return {"dc_mv": 1e3 * level, "node_min_mv": 1e3 * lowest}
+    common_mode = _node_common_mode(table)[window]
+    return {"dc_mv": 1e3 * level, "node_min_mv": 1e3 * lowest,
+            "node_cm_high_mv": 1e3 * np.max(common_mode), "node_cm_low_mv": 1e3 * np.min(common_mode)}
 
 
 def _offset_mv(table):
@@ -179,30 +195,33 @@ def cmoffset(folder):
 
 def rangestep(folder):
     table = read(Path(folder) / "rangestep.txt", ["time", "v(out)", "v(vcm)", "v(rng)", "v(vq)", "v(xp)", "v(xn)"])
-    time = table["time"]
+    time, output = table["time"], _output(table)
     rising, falling = figures.edges(time, table["v(rng)"], 0.5 * np.max(table["v(rng)"]))
     if rising.size != 1 or falling.size != 1 or not rising[0] < falling[0]:
         raise MeasureError(f"RNG must rise once and then fall once; it rises {rising.size} and falls {falling.size} times")
     up, down = rising[0], falling[0]
 
-    # The demodulated output is the mean over the carrier period that ends at each
-    # moment, so a settling time includes up to one period of that window.
+    # Settling compares the raw output with the steady state of the new range,
+    # which is its last carrier period ending 1 us before the next change, clear
+    # of that change's edge. No filter delay enters. The demodulated extreme is
+    # the trailing mean over a carrier period, once that lies wholly after the change.
     window = 1 / CARRIER
-    moments, level = figures.sliding_mean(time, _output(table), window, RANGESTEP_GRID)
-    common_mode = 0.5 * (table["v(xp)"] + table["v(xn)"]) - table["v(vq)"]
+    moments, level = figures.sliding_mean(time, output, window, RANGESTEP_GRID)
+    common_mode = _pins_common_mode(table)
     found = {}
     for name, start, stop in (("up", up, down), ("down", down, time[-1])):
         if stop - start < RANGESTEP_HOLD:
             raise MeasureError(f"the {name} step is held for {1e6 * (stop - start):.0f} us, less than {1e6 * RANGESTEP_HOLD:.0f} us")
-        inside = (moments >= start) & (moments <= stop)
-        final = figures.mean(time, _output(table), stop - window, stop)
-        found[f"rng_settle_{name}_us"] = 1e6 * (figures.settling(moments[inside], level[inside], final, RANGESTEP_TOLERANCE) - start)
+        settle, tail = figures.periodic_settling(time, output, window, start, stop - RANGESTEP_GUARD, RANGESTEP_TOLERANCE)
+        final = figures.mean(time, output, stop - window, stop)
+        found[f"rng_settle_{name}_us"] = 1e6 * settle
+        found[f"rng_tail_{name}_mv"] = 1e3 * tail
         found[f"rng_final_{name}_mv"] = 1e3 * final
-        after = inside & (moments >= start + window)
+        after = (moments >= start + window) & (moments <= stop)
         found[f"rng_extreme_{name}_mv"] = 1e3 * level[after][np.argmax(np.abs(level[after] - final))]
         span = (time >= start) & (time <= stop)
         found[f"rng_cm_{name}_mv"] = 1e3 * common_mode[span][np.argmax(np.abs(common_mode[span]))]
-    found["rng_before_mv"] = 1e3 * figures.mean(time, _output(table), up - window, up)
+    found["rng_before_mv"] = 1e3 * figures.mean(time, output, up - window, up)
     found["rng_settle_us"] = max(found["rng_settle_up_us"], found["rng_settle_down_us"])
     return found
 
@@ -356,6 +375,73 @@ def kickback(folder):
     return found
 
 
+def _quiet_reference(folder):
+    """The run with no common mode as a function of time, its last period repeated past its end."""
+    quiet = read(Path(folder) / "quiet.txt", ["time", "v(out)", "v(vcm)"])
+    time, output = quiet["time"], _output(quiet)
+    period = 1 / CARRIER
+    end = time[-1]
+    _, tail = figures.periodic_settling(time, output, period, end - 4 * period, end, ELECTRODE_TOLERANCE)
+    if tail > ELECTRODE_REPEAT:
+        raise MeasureError(f"quiet.txt still changes by {1e3 * tail:.3g} mV from one carrier period to the next at its end")
+
+    def reference(moments):
+        repeated = figures.repeat_period(time, output, period, end, moments)
+        return np.where(moments <= end, np.interp(moments, time, output), repeated)
+
+    return reference, figures.mean(time, output, end - period, end)
+
+
+def _deviation(table, reference):
+    """Moments and the demodulated deviation of a run from the reference."""
+    error = _output(table) - reference(table["time"])
+    return figures.centred_mean(table["time"], error, 1 / CARRIER, ELECTRODE_GRID), error
+
+
+def electrode(folder):
+    folder = Path(folder)
+    reference, quiet = _quiet_reference(folder)
+    found = {"quiet_mv": 1e3 * quiet}
+
+    # ---- 50 Hz common mode
+    sine = read(folder / "sine.txt", ["time", "v(out)", "v(vcm)", "v(vq)", "v(xp)", "v(xn)", "v(xdut.a)", "v(xdut.b)"])
+    if sine["time"][-1] - sine["time"][0] < 0.999 / 50:
+        raise MeasureError(f"sine.txt holds {1e3 * (sine['time'][-1] - sine['time'][0]):.3g} ms, short of a 50 Hz period")
+    (moments, level), _ = _deviation(sine, reference)
+    worst = np.argmax(np.abs(level))
+    found["cm_dev_pct"] = 100 * abs(level[worst]) / figures.FULL_SCALE_OUT
+    found["cm_worst_mv"] = 1e3 * level[worst]
+    found["cm_worst_ms"] = 1e3 * moments[worst]
+    pins, nodes = _pins_common_mode(sine), _node_common_mode(sine)
+    found["pins_cm_high_mv"] = 1e3 * np.max(pins)
+    found["pins_cm_low_mv"] = 1e3 * np.min(pins)
+    found["node_cm_high_mv"] = 1e3 * np.max(nodes)
+    found["node_cm_low_mv"] = 1e3 * np.min(nodes)
+
+    # ---- common-mode steps
+    # The step is found where the pins first move by half of it. The deviation
+    # is the mean over a carrier period centred on each moment, so the settling
+    # time is good to half a period.
+    for name, sign in (("down", -1), ("up", 1)):
+        step = read(folder / f"step_{name}.txt", ["time", "v(out)", "v(vcm)", "v(vq)", "v(xp)", "v(xn)"])
+        time, pins = step["time"], _pins_common_mode(step)
+        moved = np.nonzero(sign * pins > ELECTRODE_STEP)[0]
+        if moved.size == 0 or moved[0] == 0:
+            raise MeasureError(f"the pins of step_{name}.txt never move {name} by {1e3 * ELECTRODE_STEP:.0f} mV after the start")
+        start = np.interp(ELECTRODE_STEP, sign * pins[moved[0] - 1:moved[0] + 1], time[moved[0] - 1:moved[0] + 1])
+        (moments, level), error = _deviation(step, reference)
+        settle, settled = figures.last_excursion(moments, level, start, moments[-1], ELECTRODE_TOLERANCE)
+        after = moments >= start
+        found[f"step_{name}_us"] = 1e6 * settle
+        found[f"step_{name}_bound"] = 0 if settled else 1
+        found[f"step_{name}_peak_mv"] = 1e3 * level[after][np.argmax(np.abs(level[after]))]
+        found[f"step_{name}_pins_mv"] = 1e3 * pins[np.argmax(np.abs(pins))]
+        found[f"step_{name}_shape_mv"] = 1e3 * np.max(np.abs(error[time >= time[-1] - 1 / CARRIER]))
+    found["step_settle_us"] = max(found["step_down_us"], found["step_up_us"])
+    return found
+
+
 BENCHES = {"dcgrid": dcgrid, "bandwidth": bandwidth, "demod": demod, "mismatch": mismatch, "offset": offset,
            "startup": startup, "stability": stability, "cmoffset": cmoffset, "rangestep": rangestep,
-           "swing": swing, "psrr": psrr, "noisebreak": noisebreak, "harmonics": harmonics, "kickback": kickback}
+           "swing": swing, "psrr": psrr, "noisebreak": noisebreak, "harmonics": harmonics, "kickback": kickback,
+           "electrode": electrode}

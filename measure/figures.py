@@ -300,6 +300,76 @@ def acquisition(time, values, start, stop, rest_time, tolerance):
     return error, grid[last] + share * (grid[last + 1] - grid[last]) - start
 
 
+# ---- settling against a steady state ----------------------------------------
+
+def repeat_period(time, values, period, end, moments):
+    """The waveform's period that ends at end, repeated at that period, at the given moments.
+
+    The moments map onto the same phase of that period, before and after it.
+    """
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if period <= 0:
+        raise MeasureError("a repeated period must be positive")
+    grid, samples = _window(time, values, end - period, end)
+    phase = np.mod(np.asarray(moments, dtype=float) - grid[0], period)
+    return np.interp(grid[0] + phase, grid, samples)
+
+
+def last_excursion(time, error, start, stop, tolerance):
+    """Time after start at which the error last leaves +-tolerance within start to stop.
+
+    The crossing is interpolated between points. Returns (settle, settled): an
+    error that ends the window outside the band gives settled = False and the
+    whole window, stop - start, as a bound.
+    """
+    if tolerance <= 0:
+        raise MeasureError("a settling band needs a positive tolerance")
+    grid, samples = _window(time, error, start, stop)
+    distance = np.abs(samples) - tolerance
+    if distance[-1] > 0:
+        return stop - start, False
+    outside = np.nonzero(distance > 0)[0]
+    if outside.size == 0:
+        return 0.0, True
+    last = outside[-1]
+    share = distance[last] / (distance[last] - distance[last + 1])
+    return grid[last] + share * (grid[last + 1] - grid[last]) - start, True
+
+
+def periodic_settling(time, values, period, start, stop, tolerance):
+    """Settling after start of a periodic waveform to its own steady state.
+
+    The steady state is the period that ends at stop, repeated, and the error is
+    the raw waveform less that steady state, so no filter adds its own delay.
+    Returns (settle, tail), tail being the largest error over the two periods
+    before the steady one. A tail above the tolerance means that the record
+    ends still drifting, and the settling time is then only a bound.
+
+    An ideal step reads within one time point. Where the old and new waveforms
+    agree within the band, near the zeros of their difference, a change can
+    read early: by up to 0.9 us when 200 mV of 100 kHz ripple halves.
+    """
+    if stop - start < 4 * period:
+        raise MeasureError(f"settling needs at least 4 periods after the start, the window holds {(stop - start) / period:.2g}")
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    error = values - repeat_period(time, values, period, stop, time)
+    settle, _ = last_excursion(time, error, start, stop - period, tolerance)
+    tail = (time >= stop - 3 * period) & (time <= stop - period)
+    return settle, np.max(np.abs(error[tail]))
+
+
+def centred_mean(time, values, period, step):
+    """Moments every step and the mean over one period centred on each.
+
+    A mean over one whole period removes the carrier and all its harmonics,
+    and centring the window takes out its delay of half a period. The end of
+    an abrupt deviation still reads up to half a period late, or early when
+    the deviation barely leaves the band.
+    """
+    moments, level = sliding_mean(time, values, period, step)
+    return moments - period / 2, level
+
+
 # ---- model fit -------------------------------------------------------------
 
 def cubic_product_fit(x, y, out):

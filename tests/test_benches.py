@@ -68,13 +68,16 @@ def test_demod_mean(tmp_path):
     time = np.linspace(0, 120e-6, 6001)
     out = 0.9 + 0.4 * np.sin(2 * np.pi * 50e3 * time) ** 2
     node_a = 0.9 - 0.2 * np.sin(2 * np.pi * 50e3 * time) - 0.05 * np.cos(2 * np.pi * 100e3 * time)
-    node_b = 1.8 - node_a
+    # The node common mode falls to -60 mV before the window and spans -20 to +40 mV in it.
+    node_b = 1.82 - node_a - 0.06 * np.sin(2 * np.pi * 100e3 * time) - 0.14 * (time < 30e-6)
     write(tmp_path / "demod.txt", {"time": time, "v(out)": out, "v(vcm)": 0.9 + 0 * time,
                                    "v(xdut.a)": node_a, "v(xdut.b)": node_b})
     found = benches.demod(tmp_path)
     assert found["dc_mv"] == pytest.approx(200, rel=1e-3)
     assert found["node_min_mv"] == pytest.approx(1e3 * np.min(np.minimum(node_a, node_b)[time >= 40e-6]), abs=1e-6)
     assert found["node_min_mv"] < 700
+    assert found["node_cm_high_mv"] == pytest.approx(40, abs=0.01)
+    assert found["node_cm_low_mv"] == pytest.approx(-20, abs=0.01)
 
 
 def write_mismatch(folder, floor_a, floor_b):
@@ -230,30 +233,29 @@ def test_cmoffset_fails_on_a_missing_file(tmp_path):
 UP, DOWN, STOP = 100e-6, 2.1e-3, 4.1e-3
 
 
-def step_level(time, lag_up, lag_down):
-    """Demodulated level: 200 mV in lo, a dip to 0 recovering to 100 mV in hi, an overshoot back in lo."""
-    level = np.full_like(time, 0.2)
+def step_level(time, lag_up, lag_down, drift=0.0):
+    """Output of the range changes: the ripple of each range, and a transient of 100 mV after each change.
+
+    The ripple of 2*sin^2 steps with the range at once, so only the transient
+    settles. drift adds a ramp in V/s after the change back to lo.
+    """
+    gain = np.where((time >= UP) & (time < DOWN), 0.1, 0.2)
+    output = gain * 2 * np.sin(2 * np.pi * 50e3 * time) ** 2
     hi = (time >= UP) & (time < DOWN)
-    level[hi] = 0.1 - 0.1 * np.exp(-(time[hi] - UP) / lag_up)
+    output[hi] -= 0.1 * np.exp(-(time[hi] - UP) / lag_up)
     back = time >= DOWN
-    level[back] = 0.2 + 0.1 * np.exp(-(time[back] - DOWN) / lag_down)
-    return level
+    output[back] += 0.1 * np.exp(-(time[back] - DOWN) / lag_down) + drift * (time[back] - DOWN)
+    return output
 
 
-def expected_settling(lag, window=20e-6):
-    """Settling of a trailing window mean of a 100 mV exponential into 4 mV."""
-    return lag * np.log(25 * (lag / window) * (np.exp(window / lag) - 1))
-
-
-def write_rangestep(folder, lag_up, lag_down, rng_edges=((UP, 1.8), (DOWN, 0)), sign=1):
+def write_rangestep(folder, lag_up, lag_down, rng_edges=((UP, 1.8), (DOWN, 0)), sign=1, drift=0.0):
     moments = [edge for edge, _ in rng_edges]
     time = np.unique(np.concatenate([uneven_time(STOP, 60000), moments, np.add(moments, 1e-9)]))
-    carrier = 2 * np.sin(2 * np.pi * 50e3 * time) ** 2
     rng = np.zeros_like(time)
     for edge, after in rng_edges:
         rng[time > edge] = after
     vq = 0.88 + 0 * time
-    write(folder / "rangestep.txt", {"time": time, "v(out)": 0.9 + sign * step_level(time, lag_up, lag_down) * carrier,
+    write(folder / "rangestep.txt", {"time": time, "v(out)": 0.9 + sign * step_level(time, lag_up, lag_down, drift),
                                      "v(vcm)": 0.9 + 0 * time, "v(rng)": rng, "v(vq)": vq,
                                      "v(xp)": vq - 0.02 + 0.05 * np.sin(2 * np.pi * 50e3 * time),
                                      "v(xn)": vq - 0.02 - 0.05 * np.sin(2 * np.pi * 50e3 * time)})
@@ -264,18 +266,29 @@ def uneven_time(stop, count, seed=5):
     return np.concatenate([[0], np.cumsum(steps)]) * stop / np.sum(steps)
 
 
-@pytest.mark.parametrize("lag_up, lag_down", [(100e-6, 50e-6), (50e-6, 100e-6)])
+@pytest.mark.parametrize("lag_up, lag_down", [(10e-6, 5e-6), (5e-6, 10e-6)])
 def test_rangestep_settling_in_both_orders(tmp_path, lag_up, lag_down):
     write_rangestep(tmp_path, lag_up, lag_down)
     found = benches.rangestep(tmp_path)
-    assert found["rng_settle_up_us"] == pytest.approx(1e6 * expected_settling(lag_up), rel=0.02)
-    assert found["rng_settle_down_us"] == pytest.approx(1e6 * expected_settling(lag_down), rel=0.02)
-    assert found["rng_settle_us"] == pytest.approx(1e6 * expected_settling(100e-6), rel=0.02)
+    assert found["rng_settle_up_us"] == pytest.approx(1e6 * lag_up * np.log(25), abs=0.3)
+    assert found["rng_settle_down_us"] == pytest.approx(1e6 * lag_down * np.log(25), abs=0.3)
+    assert found["rng_settle_us"] == pytest.approx(1e6 * 10e-6 * np.log(25), abs=0.3)
+    assert found["rng_tail_up_mv"] < 1
     assert found["rng_before_mv"] == pytest.approx(200, abs=0.5)
     assert found["rng_final_up_mv"] == pytest.approx(100, abs=0.5)
     assert found["rng_final_down_mv"] == pytest.approx(200, abs=0.5)
-    assert found["rng_extreme_up_mv"] == pytest.approx(100 - 100 * (lag_up / 20e-6) * (1 - np.exp(-20e-6 / lag_up)), abs=1)
+    # The trailing mean is taken every 1 us, first over 101 to 121 us.
+    first = np.exp(-1e-6 / lag_up) - np.exp(-21e-6 / lag_up)
+    assert found["rng_extreme_up_mv"] == pytest.approx(100 - 100 * (lag_up / 20e-6) * first, abs=0.5)
     assert found["rng_cm_up_mv"] == pytest.approx(-20, abs=1e-6)
+
+
+def test_rangestep_reports_a_record_that_ends_drifting(tmp_path):
+    write_rangestep(tmp_path, 10e-6, 5e-6, drift=100)
+    found = benches.rangestep(tmp_path)
+    assert found["rng_tail_down_mv"] == pytest.approx(4, rel=0.05)
+    assert found["rng_settle_down_us"] > 1900
+    assert found["rng_tail_up_mv"] < 1
 
 
 def test_rangestep_keeps_the_sign(tmp_path):
@@ -416,3 +429,111 @@ def test_kickback_fails_on_a_garbled_file(tmp_path):
     garble_line(tmp_path / "kickback_low_vdd.txt", 3000)
     with pytest.raises(MeasureError, match="not numeric"):
         benches.kickback(tmp_path)
+
+
+# ---- electrode common mode -------------------------------------------------------
+
+PERIOD = 20e-6
+STEP_AT = 100.3e-6
+
+
+def carrier_output(time):
+    """OUT with no common mode: a start-up transient and the ripple of a full-scale carrier."""
+    return 0.9 + 0.2 + 0.05 * np.exp(-time / 5e-6) - 0.2 * np.cos(4 * np.pi * time / PERIOD)
+
+
+def write_electrode(folder, sine_peaks=(0.010, -0.016), down=(-8e-3, 60e-6), up=(40e-3, 30e-6), quiet_drift=0.0):
+    """A run folder of the electrode testbench.
+
+    sine_peaks are the deviations of OUT at the positive and negative peaks of
+    the 50 Hz common mode. down and up give each step's deviation of OUT and
+    how long it lasts after the step.
+    """
+    quiet_time = uneven_time(200e-6, 2000, seed=11)
+    write(folder / "quiet.txt", {"time": quiet_time, "v(out)": carrier_output(quiet_time) + quiet_drift * quiet_time,
+                                 "v(vcm)": 0.9 + 0 * quiet_time})
+
+    time = uneven_time(20e-3, 50000, seed=12)
+    wave = np.sin(2 * np.pi * 50 * time)
+    common_mode = 0.05 * wave
+    swing = 0.05 * np.sin(2 * np.pi * 50e3 * time)
+    nodes = 0.9 + 0.01 + 0.3 * wave + 0.02 * np.sin(4 * np.pi * time / PERIOD)
+    write(folder / "sine.txt", {"time": time,
+                                "v(out)": carrier_output(time) + sine_peaks[0] * np.maximum(wave, 0) - sine_peaks[1] * np.minimum(wave, 0),
+                                "v(vcm)": 0.9 + 0 * time, "v(vq)": 0.88 + 0 * time,
+                                "v(xp)": 0.88 + common_mode + swing, "v(xn)": 0.88 + common_mode - swing,
+                                "v(xdut.a)": nodes + 0.1 * swing, "v(xdut.b)": nodes - 0.1 * swing})
+
+    for name, sign, (deviation, length) in (("down", -1, down), ("up", 1, up)):
+        time = np.unique(np.concatenate([uneven_time(3.1e-3, 16000, seed=13), [STEP_AT, STEP_AT + 1e-9]]))
+        after = time > STEP_AT
+        common_mode = np.where(after, sign * 0.043 * np.exp(-(time - STEP_AT) / 1e-3), 0)
+        swing = 0.05 * np.sin(2 * np.pi * 50e3 * time)
+        out = carrier_output(time) + np.where(after & (time < STEP_AT + length), deviation, 0)
+        write(folder / f"step_{name}.txt", {"time": time, "v(out)": out, "v(vcm)": 0.9 + 0 * time, "v(vq)": 0.88 + 0 * time,
+                                            "v(xp)": 0.88 + common_mode + swing, "v(xn)": 0.88 + common_mode - swing})
+
+
+@pytest.mark.parametrize("peaks, worst, moment", [((0.010, -0.016), -16, 15), ((0.016, -0.010), 16, 5)])
+def test_electrode_common_mode_takes_the_worse_half(tmp_path, peaks, worst, moment):
+    write_electrode(tmp_path, sine_peaks=peaks)
+    found = benches.electrode(tmp_path)
+    assert found["cm_dev_pct"] == pytest.approx(4, abs=0.01)
+    assert found["cm_worst_mv"] == pytest.approx(worst, abs=0.05)
+    assert found["cm_worst_ms"] == pytest.approx(moment, abs=0.1)
+    assert found["quiet_mv"] == pytest.approx(200, abs=0.01)
+    assert found["pins_cm_high_mv"] == pytest.approx(50, abs=0.01)
+    assert found["pins_cm_low_mv"] == pytest.approx(-50, abs=0.01)
+    assert found["node_cm_high_mv"] == pytest.approx(330, abs=0.1)
+    assert found["node_cm_low_mv"] == pytest.approx(-310, abs=0.1)
+
+
+@pytest.mark.parametrize("down, up", [((-8e-3, 60e-6), (40e-3, 30e-6)), ((40e-3, 30e-6), (-8e-3, 60e-6))])
+def test_electrode_step_settling_in_both_orders(tmp_path, down, up):
+    # A centred mean over one period meets the 4 mV band half a period less
+    # 4 mV / D of a period after a deviation D ends: at once for 8 mV, and
+    # 8 us late for 40 mV.
+    write_electrode(tmp_path, down=down, up=up)
+    found = benches.electrode(tmp_path)
+    expected = {-8e-3: 60, 40e-3: 38}
+    assert found["step_down_us"] == pytest.approx(expected[down[0]], abs=0.3)
+    assert found["step_up_us"] == pytest.approx(expected[up[0]], abs=0.3)
+    assert found["step_settle_us"] == pytest.approx(60, abs=0.3)
+    assert found["step_down_bound"] == found["step_up_bound"] == 0
+    assert found["step_down_peak_mv"] == pytest.approx(1e3 * down[0], abs=0.05)
+    assert found["step_down_pins_mv"] == pytest.approx(-43, abs=0.01)
+    assert found["step_up_pins_mv"] == pytest.approx(43, abs=0.01)
+    assert found["step_up_shape_mv"] < 1
+
+
+def test_electrode_step_that_never_returns_is_a_bound(tmp_path):
+    write_electrode(tmp_path, down=(-8e-3, 1), up=(8e-3, 40e-6))
+    found = benches.electrode(tmp_path)
+    assert found["step_down_bound"] == 1
+    assert found["step_down_us"] > 2950
+    assert found["step_down_shape_mv"] == pytest.approx(8, abs=0.5)
+    assert found["step_up_bound"] == 0
+
+
+def test_electrode_needs_a_settled_reference(tmp_path):
+    write_electrode(tmp_path, quiet_drift=100)
+    with pytest.raises(MeasureError, match="quiet.txt"):
+        benches.electrode(tmp_path)
+
+
+def test_electrode_needs_the_step_at_the_pins(tmp_path):
+    write_electrode(tmp_path)
+    (tmp_path / "step_up.txt").replace(tmp_path / "step_down.txt")
+    with pytest.raises(MeasureError, match="never move down"):
+        benches.electrode(tmp_path)
+
+
+def test_electrode_fails_on_a_missing_or_garbled_file(tmp_path):
+    write_electrode(tmp_path)
+    garble_line(tmp_path / "sine.txt", 700)
+    with pytest.raises(MeasureError, match="not numeric"):
+        benches.electrode(tmp_path)
+    write_electrode(tmp_path)
+    (tmp_path / "step_up.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        benches.electrode(tmp_path)

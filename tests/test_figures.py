@@ -321,6 +321,97 @@ def test_acquisition_needs_its_rest_point_inside_the_run():
         figures.acquisition(time, values, 18e-6, 22e-6, 18e-6 - 10e-9, 0.4e-3)
 
 
+# ---- settling against a steady state ------------------------------------------
+
+CARRIER_PERIOD = 20e-6
+
+
+def ripple(time):
+    """Output ripple of a full-scale in-phase carrier, with some fourth harmonic."""
+    angle = 2 * np.pi * time / CARRIER_PERIOD
+    return 0.2 * (1 - np.cos(2 * angle)) + 0.03 * np.sin(4 * angle + 0.3)
+
+
+def record(stop=400e-6, step=110e-9):
+    """An uneven grid whose steps, at most 1.8 times step, are like ngspice's."""
+    return uneven_time(stop, count=int(stop / step), seed=7)
+
+
+def test_repeat_period_continues_the_waveform_both_ways():
+    time = record()
+    moments = np.linspace(0, 400e-6, 977)
+    repeated = figures.repeat_period(time, ripple(time), CARRIER_PERIOD, 380e-6, moments)
+    # Linear interpolation between points 200 ns apart leaves up to 0.6 mV.
+    assert np.max(np.abs(repeated - ripple(moments))) < 0.7e-3
+
+
+@pytest.mark.parametrize("delay", [0.0, 3.1e-6, 7.3e-6, 12.9e-6])
+def test_periodic_settling_floor_of_a_level_step(delay):
+    # The error is the step alone, so the reading is off by at most one point.
+    time = record()
+    values = ripple(time) + np.where(time < 100e-6 + delay, 0.1, 0.0)
+    settle, tail = figures.periodic_settling(time, values, CARRIER_PERIOD, 100e-6, 400e-6, 4e-3)
+    assert settle == pytest.approx(delay, abs=0.2e-6)
+    assert tail < 0.5e-3
+
+
+@pytest.mark.parametrize("phase", [0.25, 0.4, 0.5, 0.5225])
+def test_periodic_settling_floor_of_a_ripple_step(phase):
+    # A range change halves the ripple. Within 0.45 us of a zero of the ripple
+    # the two ranges agree within the band, so a change just after a zero reads
+    # up to 0.9 us early.
+    time = record()
+    change = 100e-6 + phase * CARRIER_PERIOD
+    values = np.where(time < change, 2, 1) * 0.2 * np.sin(2 * np.pi * time / CARRIER_PERIOD) ** 2
+    settle, _ = figures.periodic_settling(time, values, CARRIER_PERIOD, 100e-6, 400e-6, 4e-3)
+    assert change - 100e-6 - 0.95e-6 <= settle <= change - 100e-6 + 0.2e-6
+    if phase in (0.25, 0.4):
+        assert settle == pytest.approx(change - 100e-6, abs=0.2e-6)
+
+
+@pytest.mark.parametrize("amplitude", [0.1, -0.1])
+def test_periodic_settling_of_an_exponential(amplitude):
+    time = record(step=30e-9)
+    after = time >= 100e-6
+    values = ripple(time) + np.where(after, amplitude * np.exp(-(time - 100e-6) / 10e-6), 0.0)
+    settle, _ = figures.periodic_settling(time, values, CARRIER_PERIOD, 100e-6, 400e-6, 4e-3)
+    assert settle == pytest.approx(10e-6 * np.log(25), abs=0.05e-6)
+
+
+def test_periodic_settling_reports_a_drifting_tail():
+    time = record(step=30e-9)
+    values = ripple(time) + 100 * time
+    settle, tail = figures.periodic_settling(time, values, CARRIER_PERIOD, 100e-6, 400e-6, 4e-3)
+    assert tail == pytest.approx(100 * 2 * CARRIER_PERIOD, rel=0.02)
+    assert settle > 200e-6
+
+
+def test_periodic_settling_needs_room():
+    time = record()
+    with pytest.raises(MeasureError):
+        figures.periodic_settling(time, ripple(time), CARRIER_PERIOD, 100e-6, 160e-6, 4e-3)
+    with pytest.raises(MeasureError):
+        figures.periodic_settling(time, ripple(time), CARRIER_PERIOD, 100e-6, 420e-6, 4e-3)
+    with pytest.raises(MeasureError):
+        figures.periodic_settling(time[::-1], ripple(time), CARRIER_PERIOD, 100e-6, 400e-6, 4e-3)
+
+
+def test_last_excursion_bounds_an_error_that_ends_outside():
+    time = record(100e-6)
+    assert figures.last_excursion(time, 5e-3 + 0 * time, 10e-6, 90e-6, 4e-3) == (pytest.approx(80e-6), False)
+    assert figures.last_excursion(time, 3e-3 + 0 * time, 10e-6, 90e-6, 4e-3) == (0.0, True)
+    with pytest.raises(MeasureError):
+        figures.last_excursion(time, 0 * time, 10e-6, 90e-6, 0)
+
+
+def test_centred_mean_has_no_delay():
+    time = record(200e-6)
+    values = 0.2 + 1e3 * time + ripple(time)
+    moments, level = figures.centred_mean(time, values, CARRIER_PERIOD, 1e-6)
+    assert moments[0] == pytest.approx(CARRIER_PERIOD / 2)
+    assert np.allclose(level, 0.4 + 1e3 * moments, atol=2e-5)
+
+
 # ---- straight-line deviation -------------------------------------------------
 
 def test_straight_line_deviation_sees_a_bend_inside_the_window():
