@@ -2,14 +2,15 @@
 * ============================================================================
 * kickback.sp   ADC sampling capacitor connected to OUT from either rail
 * ============================================================================
-* OUT carries only its 0.2 pF of wiring until a 2 pF sampling capacitor, reset
-* to VSS or VDD, is connected for 2 us of every 20 us. X is held at +-full
-* scale with Y at +full scale in the lo range, so OUT rests at VCM +- 400 mV.
+* OUT carries only its 0.2 pF of wiring until a sampling capacitor (csample,
+* 2 pF), reset to VSS or VDD, is connected for 2 us of every 20 us. X is held
+* at +-full scale with Y at +full scale in the lo range, so OUT rests at
+* VCM +- 400 mV.
 .include ../cells/godquar.spice
 .include drive.spice
 
 .param vdd=1.8  hi=0  xdc=0.1  ydc=0.2  xac=0  xamp=0  yamp=0  fsig=50k
-.param cload=0.2p  rail=0
+.param cload=0.2p  csample=2p  rail=0
 
 vdd      vdd    0      {vdd}
 iref     0      iref   1u
@@ -26,7 +27,7 @@ vreset   reset  0      pulse(1 0 17.998u 1n 1n 2.003u 20u)
 vacquire acquire 0     pulse(0 1 18u 1n 1n 1.999u 20u)
 sreset   sample rail   reset   0  sampler
 sacquire out    sample acquire 0  sampler
-csample  sample 0      2p
+csample  sample 0      {csample}
 
 * ---- six acquisitions, each case from its operating point ------------------
 * OUT still moves by up to 13 mV/us when the switch opens, so the sample
