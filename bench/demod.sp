@@ -24,8 +24,8 @@ xdut     vdd 0 xp xn yp yn vq rng iref vcm out   godquar
 .control
 set wr_vecnames
 set wr_singlescale
-save v(out) v(vcm) v(xdut.a) v(xdut.b)
+save v(out) v(vcm) v(xdut.a) v(xdut.b) v(xdut.cmg)
 tran 20n 120u
-wrdata demod.txt v(out) v(vcm) v(xdut.a) v(xdut.b)
+wrdata demod.txt v(out) v(vcm) v(xdut.a) v(xdut.b) v(xdut.cmg)
 .endc
 .end

@@ -23,6 +23,7 @@ RANGESTEP_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
 RANGESTEP_GRID = 1e-6
 RANGESTEP_HOLD = 200e-6
 RANGESTEP_GUARD = 1e-6
+RANGESTEP_STEP = 0.2e-6
 CM_OFFSETS = {"below": -0.05, "nominal": 0.0, "above": 0.05}
 SWING_WINDOW = 0.5
 PSRR_FREQUENCIES = {"1k": 1e3, "50k": 50e3}
@@ -106,14 +107,22 @@ def bandwidth(folder):
 
 
 def demod(folder):
-    table = read(Path(folder) / "demod.txt", ["time", "v(out)", "v(vcm)", "v(xdut.a)", "v(xdut.b)"])
+    """Demodulated mean, the nodes' lowest voltage and common mode, and the clamp's drive.
+
+    The start-up clamp of the load is a pfet from CMG to VSS gated by the centre
+    tap, so it stays off while CMG - (A + B)/2 is well under its threshold. The
+    centre tap is filtered, so the nodes' own common mode is the harder case.
+    """
+    table = read(Path(folder) / "demod.txt", ["time", "v(out)", "v(vcm)", "v(xdut.a)", "v(xdut.b)", "v(xdut.cmg)"])
     stop = DEMOD_START + DEMOD_PERIODS / CARRIER
     level = figures.mean(table["time"], _output(table), DEMOD_START, stop)
     window = (table["time"] >= DEMOD_START) & (table["time"] <= stop)
     lowest = min(np.min(table["v(xdut.a)"][window]), np.min(table["v(xdut.b)"][window]))
     common_mode = _node_common_mode(table)[window]
+    clamp = table["v(xdut.cmg)"][window] - 0.5 * (table["v(xdut.a)"] + table["v(xdut.b)"])[window]
     return {"dc_mv": 1e3 * level, "node_min_mv": 1e3 * lowest,
-            "node_cm_high_mv": 1e3 * np.max(common_mode), "node_cm_low_mv": 1e3 * np.min(common_mode)}
+            "node_cm_high_mv": 1e3 * np.max(common_mode), "node_cm_low_mv": 1e3 * np.min(common_mode),
+            "node_cm_excursion_mv": 1e3 * np.max(np.abs(common_mode)), "clamp_drive_mv": 1e3 * np.max(clamp)}
 
 
 def _offset_mv(table):
@@ -201,10 +210,11 @@ def rangestep(folder):
         raise MeasureError(f"RNG must rise once and then fall once; it rises {rising.size} and falls {falling.size} times")
     up, down = rising[0], falling[0]
 
-    # Settling compares the raw output with the steady state of the new range,
-    # which is its last carrier period ending 1 us before the next change, clear
-    # of that change's edge. No filter delay enters. The demodulated extreme is
-    # the trailing mean over a carrier period, once that lies wholly after the change.
+    # The error is the raw output less the steady state of the new range, its
+    # last carrier period ending 1 us before the next change, repeated. Its mean
+    # over half a carrier period removes the second harmonic's shape, and only
+    # windows that begin after the change count, so no filter floor enters. The
+    # raw figure judges the same error sample by sample, ripple shape included.
     window = 1 / CARRIER
     moments, level = figures.sliding_mean(time, output, window, RANGESTEP_GRID)
     common_mode = _pins_common_mode(table)
@@ -212,9 +222,14 @@ def rangestep(folder):
     for name, start, stop in (("up", up, down), ("down", down, time[-1])):
         if stop - start < RANGESTEP_HOLD:
             raise MeasureError(f"the {name} step is held for {1e6 * (stop - start):.0f} us, less than {1e6 * RANGESTEP_HOLD:.0f} us")
-        settle, tail = figures.periodic_settling(time, output, window, start, stop - RANGESTEP_GUARD, RANGESTEP_TOLERANCE)
+        end = stop - RANGESTEP_GUARD
+        raw, tail = figures.periodic_settling(time, output, window, start, end, RANGESTEP_TOLERANCE)
+        error = output - figures.repeat_period(time, output, window, end, time)
+        settle, _ = figures.demodulated_settling(time, error, start, end - window, window / 2,
+                                                 RANGESTEP_STEP, RANGESTEP_TOLERANCE)
         final = figures.mean(time, output, stop - window, stop)
         found[f"rng_settle_{name}_us"] = 1e6 * settle
+        found[f"rng_raw_{name}_us"] = 1e6 * raw
         found[f"rng_tail_{name}_mv"] = 1e3 * tail
         found[f"rng_final_{name}_mv"] = 1e3 * final
         after = (moments >= start + window) & (moments <= stop)
@@ -419,9 +434,9 @@ def electrode(folder):
     found["node_cm_low_mv"] = 1e3 * np.min(nodes)
 
     # ---- common-mode steps
-    # The step is found where the pins first move by half of it. The deviation
-    # is the mean over a carrier period centred on each moment, so the settling
-    # time is good to half a period.
+    # The step is found where the pins first move by half of it. The error
+    # against the run with no common mode is averaged over half a carrier
+    # period, in windows that begin after the step, as for the range change.
     for name, sign in (("down", -1), ("up", 1)):
         step = read(folder / f"step_{name}.txt", ["time", "v(out)", "v(vcm)", "v(vq)", "v(xp)", "v(xn)"])
         time, pins = step["time"], _pins_common_mode(step)
@@ -430,7 +445,8 @@ def electrode(folder):
             raise MeasureError(f"the pins of step_{name}.txt never move {name} by {1e3 * ELECTRODE_STEP:.0f} mV after the start")
         start = np.interp(ELECTRODE_STEP, sign * pins[moved[0] - 1:moved[0] + 1], time[moved[0] - 1:moved[0] + 1])
         (moments, level), error = _deviation(step, reference)
-        settle, settled = figures.last_excursion(moments, level, start, moments[-1], ELECTRODE_TOLERANCE)
+        settle, settled = figures.demodulated_settling(time, error, start, time[-1], 0.5 / CARRIER,
+                                                       ELECTRODE_GRID, ELECTRODE_TOLERANCE)
         after = moments >= start
         found[f"step_{name}_us"] = 1e6 * settle
         found[f"step_{name}_bound"] = 0 if settled else 1

@@ -370,6 +370,36 @@ def centred_mean(time, values, period, step):
     return moments - period / 2, level
 
 
+def demodulated_settling(time, error, start, stop, window, step, tolerance):
+    """Settling after start of an error's mean over windows that begin at or after start.
+
+    Each window's mean is placed at its centre, which takes out its delay, and no
+    window reaches back across start, so an ideal step reads zero. Returns
+    (settle, settled): an error still outside the band in the last window gives
+    settled = False and the whole span, stop - start, as a bound.
+    """
+    time, error = np.asarray(time, dtype=float), np.asarray(error, dtype=float)
+    if time.shape != error.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("a waveform needs rising time and one value a time point")
+    if window <= 0 or step <= 0 or tolerance <= 0:
+        raise MeasureError("settling needs a positive window, step and tolerance")
+    if not (time[0] <= start and stop <= time[-1] * (1 + 1e-9) and stop - start >= window + step):
+        raise MeasureError(f"a {window:.3g} s window does not fit from {start:.3g} to {stop:.3g} s in the run")
+    count = int(np.floor((stop - start - window) / step + 1e-6)) + 1
+    begins = start + step * np.arange(count)
+    level = (_integral(time, error, begins + window) - _integral(time, error, begins)) / window
+    centres = begins + window / 2
+    distance = np.abs(level) - tolerance
+    outside = np.nonzero(distance > 0)[0]
+    if outside.size == 0:
+        return 0.0, True
+    last = outside[-1]
+    if last == count - 1:
+        return stop - start, False
+    share = distance[last] / (distance[last] - distance[last + 1])
+    return centres[last] + share * step - start, True
+
+
 # ---- model fit -------------------------------------------------------------
 
 def cubic_product_fit(x, y, out):

@@ -70,14 +70,39 @@ def test_demod_mean(tmp_path):
     node_a = 0.9 - 0.2 * np.sin(2 * np.pi * 50e3 * time) - 0.05 * np.cos(2 * np.pi * 100e3 * time)
     # The node common mode falls to -60 mV before the window and spans -20 to +40 mV in it.
     node_b = 1.82 - node_a - 0.06 * np.sin(2 * np.pi * 100e3 * time) - 0.14 * (time < 30e-6)
+    # CMG sits at 0.6 V and steps to 1.2 V before the window, so the clamp's
+    # drive peaks where the common mode is lowest, at 0.6 - 0.88 V.
+    cmg = 0.6 + 0.6 * (time < 30e-6)
     write(tmp_path / "demod.txt", {"time": time, "v(out)": out, "v(vcm)": 0.9 + 0 * time,
-                                   "v(xdut.a)": node_a, "v(xdut.b)": node_b})
+                                   "v(xdut.a)": node_a, "v(xdut.b)": node_b, "v(xdut.cmg)": cmg})
     found = benches.demod(tmp_path)
     assert found["dc_mv"] == pytest.approx(200, rel=1e-3)
     assert found["node_min_mv"] == pytest.approx(1e3 * np.min(np.minimum(node_a, node_b)[time >= 40e-6]), abs=1e-6)
     assert found["node_min_mv"] < 700
     assert found["node_cm_high_mv"] == pytest.approx(40, abs=0.01)
     assert found["node_cm_low_mv"] == pytest.approx(-20, abs=0.01)
+    assert found["node_cm_excursion_mv"] == pytest.approx(40, abs=0.01)
+    assert found["clamp_drive_mv"] == pytest.approx(-280, abs=0.01)
+
+
+def test_demod_excursion_takes_the_larger_side(tmp_path):
+    time = np.linspace(0, 120e-6, 6001)
+    node_a = 0.9 - 0.2 * np.sin(2 * np.pi * 50e3 * time)
+    node_b = 1.8 - node_a - 0.1 * np.cos(2 * np.pi * 100e3 * time) ** 2
+    write(tmp_path / "demod.txt", {"time": time, "v(out)": 0.9 + 0 * time, "v(vcm)": 0.9 + 0 * time,
+                                   "v(xdut.a)": node_a, "v(xdut.b)": node_b, "v(xdut.cmg)": 0.6 + 0 * time})
+    found = benches.demod(tmp_path)
+    assert found["node_cm_high_mv"] == pytest.approx(0, abs=0.01)
+    assert found["node_cm_excursion_mv"] == pytest.approx(50, abs=0.01)
+    assert found["clamp_drive_mv"] == pytest.approx(-250, abs=0.01)
+
+
+def test_demod_fails_without_cmg(tmp_path):
+    time = np.linspace(0, 120e-6, 601)
+    write(tmp_path / "demod.txt", {"time": time, "v(out)": 0.9 + 0 * time, "v(vcm)": 0.9 + 0 * time,
+                                   "v(xdut.a)": 0.9 + 0 * time, "v(xdut.b)": 0.9 + 0 * time})
+    with pytest.raises(MeasureError):
+        benches.demod(tmp_path)
 
 
 def write_mismatch(folder, floor_a, floor_b):
@@ -270,9 +295,16 @@ def uneven_time(stop, count, seed=5):
 def test_rangestep_settling_in_both_orders(tmp_path, lag_up, lag_down):
     write_rangestep(tmp_path, lag_up, lag_down)
     found = benches.rangestep(tmp_path)
-    assert found["rng_settle_up_us"] == pytest.approx(1e6 * lag_up * np.log(25), abs=0.3)
-    assert found["rng_settle_down_us"] == pytest.approx(1e6 * lag_down * np.log(25), abs=0.3)
-    assert found["rng_settle_us"] == pytest.approx(1e6 * 10e-6 * np.log(25), abs=0.3)
+    # The mean over 10 us of a decay of time constant lag, placed at the window's
+    # centre, is the decay itself times sinh(5 us / lag) / (5 us / lag).
+    def expected(lag):
+        ratio = 5e-6 / lag
+        return 1e6 * lag * np.log(25 * np.sinh(ratio) / ratio)
+
+    assert found["rng_settle_up_us"] == pytest.approx(expected(lag_up), abs=0.3)
+    assert found["rng_settle_down_us"] == pytest.approx(expected(lag_down), abs=0.3)
+    assert found["rng_settle_us"] == pytest.approx(expected(10e-6), abs=0.3)
+    assert found["rng_raw_up_us"] == pytest.approx(1e6 * lag_up * np.log(25), abs=0.3)
     assert found["rng_tail_up_mv"] < 1
     assert found["rng_before_mv"] == pytest.approx(200, abs=0.5)
     assert found["rng_final_up_mv"] == pytest.approx(100, abs=0.5)
@@ -490,12 +522,12 @@ def test_electrode_common_mode_takes_the_worse_half(tmp_path, peaks, worst, mome
 
 @pytest.mark.parametrize("down, up", [((-8e-3, 60e-6), (40e-3, 30e-6)), ((40e-3, 30e-6), (-8e-3, 60e-6))])
 def test_electrode_step_settling_in_both_orders(tmp_path, down, up):
-    # A centred mean over one period meets the 4 mV band half a period less
-    # 4 mV / D of a period after a deviation D ends: at once for 8 mV, and
-    # 8 us late for 40 mV.
+    # The last 10 us window outside the 4 mV band begins 10 us x 4 mV / D
+    # before a deviation D ends, and its centre lies 5 us later: at the end
+    # for 8 mV, and 4 us after it for 40 mV.
     write_electrode(tmp_path, down=down, up=up)
     found = benches.electrode(tmp_path)
-    expected = {-8e-3: 60, 40e-3: 38}
+    expected = {-8e-3: 60, 40e-3: 34}
     assert found["step_down_us"] == pytest.approx(expected[down[0]], abs=0.3)
     assert found["step_up_us"] == pytest.approx(expected[up[0]], abs=0.3)
     assert found["step_settle_us"] == pytest.approx(60, abs=0.3)

@@ -412,6 +412,63 @@ def test_centred_mean_has_no_delay():
     assert np.allclose(level, 0.4 + 1e3 * moments, atol=2e-5)
 
 
+# ---- demodulated settling ----------------------------------------------------
+
+HALF_PERIOD = CARRIER_PERIOD / 2
+
+
+def test_demodulated_settling_of_an_ideal_step_is_zero():
+    # The error before the change is large, but no window reaches back to it.
+    time = record()
+    error = np.where(time < 100e-6, 0.1 + ripple(time), 0.0)
+    assert figures.demodulated_settling(time, error, 100e-6, 380e-6, HALF_PERIOD, 0.2e-6, 4e-3) == (0.0, True)
+
+
+def test_demodulated_settling_removes_second_harmonic_shape():
+    # 50 mV of second-harmonic ripple left in the error averages out in every window.
+    time = record()
+    error = 0.05 * np.cos(4 * np.pi * time / CARRIER_PERIOD) + 2e-3
+    assert figures.demodulated_settling(time, error, 100e-6, 380e-6, HALF_PERIOD, 0.2e-6, 4e-3) == (0.0, True)
+
+
+@pytest.mark.parametrize("amplitude", [0.1, -0.1])
+def test_demodulated_settling_of_an_exponential(amplitude):
+    # A window centred on c averages the decay to its value at c times sinh(0.5) / 0.5.
+    time = record(step=30e-9)
+    error = np.where(time >= 100e-6, amplitude * np.exp(-(time - 100e-6) / 10e-6), 0.0) + 0.01 * np.sin(4 * np.pi * time / CARRIER_PERIOD)
+    settle, settled = figures.demodulated_settling(time, error, 100e-6, 380e-6, HALF_PERIOD, 0.2e-6, 4e-3)
+    assert settled
+    assert settle == pytest.approx(10e-6 * np.log(25 * np.sinh(0.5) / 0.5), abs=0.1e-6)
+
+
+@pytest.mark.parametrize("deviation, expected", [(8e-3, 30e-6), (40e-3, 34e-6), (-40e-3, 34e-6)])
+def test_demodulated_settling_of_a_deviation_that_ends(deviation, expected):
+    # The last window outside begins 10 us x 4 mV / D before the end, its centre 5 us later.
+    time = record()
+    error = np.where((time >= 100e-6) & (time < 130e-6), deviation, 0.0)
+    settle, settled = figures.demodulated_settling(time, error, 100e-6, 380e-6, HALF_PERIOD, 0.2e-6, 4e-3)
+    assert settled
+    assert settle == pytest.approx(expected, abs=0.3e-6)
+
+
+def test_demodulated_settling_bounds_an_error_that_ends_outside():
+    time = record()
+    error = 5e-3 + 0 * time
+    assert figures.demodulated_settling(time, error, 100e-6, 380e-6, HALF_PERIOD, 0.2e-6, 4e-3) == (pytest.approx(280e-6), False)
+
+
+def test_demodulated_settling_needs_a_fitting_window():
+    time = record()
+    with pytest.raises(MeasureError):
+        figures.demodulated_settling(time, 0 * time, 100e-6, 105e-6, HALF_PERIOD, 0.2e-6, 4e-3)
+    with pytest.raises(MeasureError):
+        figures.demodulated_settling(time, 0 * time, 100e-6, 420e-6, HALF_PERIOD, 0.2e-6, 4e-3)
+    with pytest.raises(MeasureError):
+        figures.demodulated_settling(time[::-1], 0 * time, 100e-6, 380e-6, HALF_PERIOD, 0.2e-6, 4e-3)
+    with pytest.raises(MeasureError):
+        figures.demodulated_settling(time, 0 * time, 100e-6, 380e-6, HALF_PERIOD, 0.2e-6, 0)
+
+
 # ---- straight-line deviation -------------------------------------------------
 
 def test_straight_line_deviation_sees_a_bend_inside_the_window():
