@@ -191,6 +191,28 @@ def read_spectrum(path):
 
 # ---- figure helpers ----------------------------------------------------------
 
+def node_envelope(path, period=20e-6):
+    """Moments, pins' common mode and the nodes' lowest and highest common mode in each carrier period.
+
+    The nodes' common mode is (A + B)/2 - VCM, and the pins' is (XP + XN)/2 - VQ,
+    averaged over the period. A record shorter than two periods raises.
+    """
+    table = read(Path(path), ["time", "v(vcm)", "v(vq)", "v(xp)", "v(xn)", "v(xdut.a)", "v(xdut.b)"])
+    time = table["time"]
+    nodes = 0.5 * (table["v(xdut.a)"] + table["v(xdut.b)"]) - table["v(vcm)"]
+    pins = 0.5 * (table["v(xp)"] + table["v(xn)"]) - table["v(vq)"]
+    count = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if count < 2:
+        raise MeasureError(f"{path}: the record holds fewer than two carrier periods")
+    starts = time[0] + period * np.arange(count)
+    low, high, level = np.empty(count), np.empty(count), np.empty(count)
+    for index, start in enumerate(starts):
+        inside = (time >= start) & (time < start + period)
+        low[index], high[index] = np.min(nodes[inside]), np.max(nodes[inside])
+        level[index] = figures.mean(time, pins, start, start + period)
+    return starts + period / 2, level, low, high
+
+
 def _figure(columns=1, **options):
     return plt.subplots(1, columns, figsize=SIZE, dpi=DPI, layout="constrained", **options)
 
@@ -424,6 +446,39 @@ def spectrum(path, output, sfdr_db=None, corner="tt", source="model"):
 
 # ---- command line ---------------------------------------------------------------
 
+def nodes(before, after, output, corner=None, source="extracted core"):
+    """The nodes' common mode over a 50 Hz common mode of X, before and after a load change.
+
+    before and after are electrode run folders. The left panel gives the range of
+    the nodes' common mode in each carrier period over the 50 Hz period, with the
+    pins' common mode, the right one two carrier periods at the instant of the
+    largest excursion before the change.
+    """
+    runs = {"before": Path(before) / "sine.txt", "after": Path(after) / "sine.txt"}
+    envelopes = {name: node_envelope(path) for name, path in runs.items()}
+    moments, _, low, high = envelopes["before"]
+    worst = moments[np.argmax(high - low)]
+    figure, (left, right) = _figure(2)
+    pins_axis = left.twinx()
+    for (name, (moments, pins, low, high)), colour in zip(envelopes.items(), ("tab:red", "tab:blue")):
+        left.fill_between(1e3 * moments, 1e3 * low, 1e3 * high, color=colour, alpha=0.45, lw=0, label=name)
+        table = read(runs[name], ["time", "v(vcm)", "v(xdut.a)", "v(xdut.b)"])
+        inside = (table["time"] >= worst - 20e-6) & (table["time"] <= worst + 20e-6)
+        common = 0.5 * (table["v(xdut.a)"] + table["v(xdut.b)"]) - table["v(vcm)"]
+        right.plot(1e6 * (table["time"][inside] - worst), 1e3 * common[inside], color=colour, label=name)
+    pins_axis.plot(1e3 * moments, 1e3 * pins, color="black", ls="--", lw=0.8)
+    pins_axis.set_ylabel("pins' common mode of X (mV), dashed")
+    pins_axis.grid(False)
+    left.set_xlabel("time (ms)")
+    left.set_ylabel("(A + B)/2 - VCM (mV)")
+    left.set_title("range in each carrier period")
+    left.legend(loc="lower left")
+    right.set_xlabel(f"time from {1e3 * worst:.2f} ms (us)")
+    right.set_title("two carrier periods")
+    return _finish(figure, f"Nodes' common mode, lo, {source}, {corner or Path(after).name}",
+                   output)
+
+
 def _run(plot, inputs, output, options):
     titles = {key: value for key, value in (("source", options.source), ("corner", options.corner)) if value}
     if plot == "transfer":
@@ -440,6 +495,8 @@ def _run(plot, inputs, output, options):
         return noise(inputs[0], output, **titles)
     if plot == "harmonics":
         return harmonics(inputs[0], output, inputs[1] if len(inputs) == 2 else None, **titles)
+    if plot == "nodes":
+        return nodes(inputs[0], inputs[1], output, **titles)
     return spectrum(inputs[0], output, options.sfdr, **titles)
 
 
@@ -451,7 +508,8 @@ INPUTS = {"transfer":   (1, 1),
           "histograms": (1, 1),
           "noise":      (1, 1),
           "harmonics":  (1, 2),
-          "spectrum":   (1, 1)}
+          "spectrum":   (1, 1),
+          "nodes":      (2, 2)}
 
 
 def main(arguments):

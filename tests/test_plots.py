@@ -277,3 +277,44 @@ def test_command_line_fails_on_a_missing_input(tmp_path):
                              str(tmp_path / "noise.png")], capture_output=True, text=True)
     assert result.returncode == 1 and "absent.log" in result.stderr
     assert not (tmp_path / "noise.png").exists()
+
+
+# ---- node common mode ---------------------------------------------------------
+
+def write_sine(folder, swing):
+    """An electrode record: pins' common mode at 50 Hz, nodes swinging by +-swing at 100 kHz."""
+    time = np.linspace(0, 2e-3, 20001)
+    pins = 0.05 * np.sin(2 * np.pi * 50 * time)
+    common = swing * np.sin(2 * np.pi * 100e3 * time) + 0.01
+    write(folder / "sine.txt", {"time": time, "v(out)": 1.1 + 0 * time, "v(vcm)": 0.9 + 0 * time,
+                                "v(vq)": 0.88 + 0 * time, "v(xp)": 0.88 + pins + 0.05, "v(xn)": 0.88 + pins - 0.05,
+                                "v(xdut.a)": 0.9 + common + 0.1, "v(xdut.b)": 0.9 + common - 0.1})
+
+
+def test_node_envelope_gives_each_period(tmp_path):
+    write_sine(tmp_path, 0.03)
+    moments, pins, low, high = plots.node_envelope(tmp_path / "sine.txt")
+    assert moments.size == 100
+    assert moments[0] == pytest.approx(10e-6)
+    assert np.allclose(high, 0.04, atol=1e-4) and np.allclose(low, -0.02, atol=1e-4)
+    assert pins[-1] == pytest.approx(0.05 * np.sin(2 * np.pi * 50 * moments[-1]), abs=2e-4)
+
+
+def test_nodes_plot(tmp_path):
+    write_sine(tmp_path / "before", 0.4)
+    write_sine(tmp_path / "after", 0.03)
+    written = plots.nodes(tmp_path / "before", tmp_path / "after", tmp_path / "nodes.png", corner="sf_cold_low_vdd")
+    assert 0 < written.stat().st_size < LARGEST_PNG
+
+
+def test_nodes_plot_needs_both_runs(tmp_path):
+    write_sine(tmp_path / "before", 0.4)
+    with pytest.raises(MeasureError):
+        plots.nodes(tmp_path / "before", tmp_path / "after", tmp_path / "nodes.png")
+
+
+def test_node_envelope_needs_two_periods(tmp_path):
+    time = np.linspace(0, 30e-6, 301)
+    write(tmp_path / "sine.txt", {name: 0.9 + 0 * time for name in ("v(vcm)", "v(vq)", "v(xp)", "v(xn)", "v(xdut.a)", "v(xdut.b)")} | {"time": time})
+    with pytest.raises(MeasureError):
+        plots.node_envelope(tmp_path / "sine.txt")
