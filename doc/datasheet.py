@@ -239,14 +239,14 @@ def characteristics(s1, s2):
                        "mean + 3σ of 30", "%", {"tt": feedthrough}, "≤ 7.94", x, "S1", typ=feed_mean,
                        low=np.min(feedthrough), high=feed_mean + 3 * feed_sigma),
         characteristic("X-referred noise, lo", "50 kHz, Y 200 mV DC, from .noise", "nV/√Hz",
-                       bench("D1", "noisebreak", "vn_total_nv", LOCKED), "≤ 150 (stretch, missed)", x, "D1"),
+                       bench("D1", "noisebreak", "vn_total_nv", LOCKED), "≤ 150 (stretch, out of reach)", x, "D1"),
         characteristic("Supply to output, lo", "VDD to OUT − VCM, 1 kHz", "dB",
                        psrr("psrr_out_1k_db"), "", x, "S1, S2"),
         characteristic("Supply to output, lo", "VDD to OUT − VCM, 50 kHz", "dB",
                        psrr("psrr_out_50k_db"), "", x, "S1, S2"),
         *[characteristic(f"Supply to output, {name}", f"VDD to OUT − VCM, {where}", "dB", over(f"ripple_{key}_{name}"),
                          limit, x, "S1, S2")
-          for key, where, limit in (("1m", "1 MHz", "≥ 15 (own, missed)"), ("min", "least from 1 Hz to 10 MHz", "≥ 3 (own)"))
+          for key, where, limit in (("1m", "1 MHz", "≥ 15 (own, out of reach)"), ("min", "least from 1 Hz to 10 MHz", "≥ 3 (own)"))
           for name in RANGES],
         characteristic("PSRR referred to X, lo", "against X to OUT at Y 200 mV, 1 kHz", "dB",
                        psrr("psrr_1k_db"), "", x, "S1, S2"),
@@ -267,12 +267,30 @@ def characteristics(s1, s2):
                        x, "S1, S2", typ=least_at_tt("amp_gm_load")),
         characteristic("Sample error", "2 pF reset to VSS or VDD, 2 µs acquisition, OUT ± full scale", "mV",
                        over("kickback"), "≤ 0.4 (own)", x, "S1, S2"),
+        characteristic("Sample error", "as above, 2.5 pF", "mV", over("kickback_load"), "≤ 0.4 (own)", x, "S1, S2"),
+        characteristic("−3 dB bandwidth", "worse range, 2.5 pF on OUT", "kHz", over("bandwidth_load"), "≥ 400 (own)",
+                       x, "S1, S2"),
         characteristic("Acquisition time", "2 pF reset to VSS or VDD, to 0.4 mV, OUT ± full scale", "µs",
                        both_runs("kickback", "kickback_settle_us"), "", x, "S1, S2"),
         characteristic("CMFB phase margin", "", "°", over("cmfb_phase_margin"), "≥ 45", x, "S1, S2"),
         characteristic("Start-up", "10 µs supply ramp, to 4 mV of full-scale output", "µs", over("startup"), "≤ 100", x, "S1, S2"),
-        characteristic("Range-change settling", "1 nF / 1 MΩ inputs, 20 µs running mean, to 4 mV", "µs", over("rng_settle"),
+        characteristic("Range-change settling", "1 nF / 1 MΩ inputs, X 100 mV, to 4 mV", "µs", over("rng_settle"),
                        "≤ 50 (own)", x, "S1, S2"),
+        characteristic("Range-change settling", "1 nF / 1 MΩ inputs, X 200 mV, to 4 mV", "µs",
+                       over("rng_settle_overload"), "≤ 50 (own)", x, "S1, S2"),
+        characteristic("Electrode common mode, lo", "X common mode ±50 mV at 50 Hz, of 400 mV", "%",
+                       over("electrode_cm_lo"), "≤ 1 (own)", x, "S1, S2"),
+        characteristic("Electrode common mode, hi", "X common mode ±50 mV at 50 Hz, of 400 mV", "%",
+                       over("electrode_cm_hi"), "≤ 1 (own)", x, "S1, S2"),
+        characteristic("Electrode common-mode step", "50 mV on X, both ranges, to 4 mV", "µs",
+                       {**over("electrode_step_lo"), **{f"{c} hi": v for c, v in over("electrode_step_hi").items()}},
+                       "≤ 100 (own)", x, "S1, S2"),
+        characteristic("Node common mode", "largest excursion from VCM, full-scale carrier, both ranges", "mV",
+                       {**over("node_cm_lo"), **{f"{c} hi": v for c, v in over("node_cm_hi").items()}},
+                       "≤ 75 (own)", x, "S1, S2"),
+        characteristic("Start-up clamp drive", "CMG − (A + B)/2, full-scale carrier, both ranges", "mV",
+                       {**over("clamp_off_lo"), **{f"{c} hi": v for c, v in over("clamp_off_hi").items()}},
+                       "≤ 250 (own)", x, "S1, S2"),
         characteristic("Output swing above VCM", "1.62 V", "mV", over("swing_up"), "≥ 500 (own)", x, "S1, S2"),
         characteristic("Output swing below VCM", "1.62 V", "mV", over("swing_down"), "≥ 500 (own)", x, "S1, S2"),
         characteristic("Zero-input output", "input common mode VQ ± 50 mV, both ranges", "mV",
@@ -427,9 +445,12 @@ def fields():
     at_1m = {corner: min(values) for table in (s1, s2) for name in ("ripple_1m_lo", "ripple_1m_hi")
              for corner, values in row(table, name).items()}
     found["ripple_1m_least"] = number(min(at_1m.values()))
+    found["ripple_1m_shortfall"] = number(np.ceil(plots.RIPPLE_1M_LIMIT_DB - min(at_1m.values())))
     found["acquisition_most"] = number(max(channel_figure("kickback", "kickback_settle_us", crossings).values()), 2)
     settling = [value for table in (s1, s2) for values in row(table, "rng_settle").values() for value in values]
     found["rng_settle_least"], found["rng_settle_most"] = number(min(settling), 2), number(max(settling), 2)
+    overload = [value for table in (s1, s2) for values in row(table, "rng_settle_overload").values() for value in values]
+    found["overload_settle_most"] = number(max(overload), 3)
     for n in (3, 5, 7):
         found[f"h{n}_tt"] = number(figure("D1", "harmonics", "tt", f"h{n}_db"))
     return found

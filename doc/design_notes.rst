@@ -572,3 +572,124 @@ against 1.91 mV with the layout redrawn (offset, 120 samples, tt). Those runs we
 discarded, and every figure of notes 25 to 27 comes from a run whose layout matched
 the core of its day. ``make test`` and ``make datasheet`` draw the layout before
 they run.
+
+36. Common mode of the nodes at twice the carrier
+-------------------------------------------------
+
+The core's common-mode current carries the x² and y² terms, so at full scale each
+node draws about 0.35 uA (lo) to 0.55 uA (hi) more and less at twice the carrier,
+and up to about 1 uA with X's common mode 50 mV below VQ, where the X devices near
+weak inversion. The nodes' common mode has only their own 2 pF to integrate it on,
+so the CMFB loop alone held it. That loop crossed over near 440 kHz with its zero at
+140 kHz, and at 100 kHz the 77 pF and 14 kΩ on CMO needed up to 1.6 uA to swing the
+trim gates, against the CMFB amplifier's 1.2 uA tail. The amplifier slewed, the
+loop rectified, and with X's common mode 45 mV below VQ the nodes fell into a state
+that swung from 0.39 to 1.33 V every cycle at tt and stayed there until the common
+mode returned. The demodulated output was then off by 3.8 % of full scale at tt and
+5.6 % at sf, 1.62 V, 0 C (electrode, 50 Hz at ±50 mV on X, lo). Removing the
+start-up clamp changed nothing at tt, so the clamp only deepened the state.
+
+Each step below was run with the electrode testbench in a scratch copy of its 50 Hz
+run (negative half only) and with ``signoff sim signoff/godquar.toml stability
+--corner tt,slow_cold,fast_hot``, on scratch copies of the load, every block but the
+core on its schematic.
+
+- Twice the tail current stopped the slewing (0.08 % at tt) but moved the crossover
+  to 718 kHz, near the trim-gate pole, and left 41° of margin. Degenerating the pair
+  back to its old gm restored 52° but left sf, 1.62 V, 0 C at 3.1 % (lo), with the
+  nodes at 0.46 to 1.29 V. The loop gain at twice the carrier stays near 4 in every
+  version of this loop, because the 8 pF of trim gate sets the highest usable
+  crossover.
+- A 20 pF capacitor on the centre tap returns the common-mode current through the
+  string halves, 206 kΩ for both nodes, so the nodes no longer integrate it on 2 pF.
+  With the centre tap still the sensed node, its pole cancelled the zero that it adds
+  to the loop, and the margin fell to −13°.
+- Sensing A and B directly keeps that zero. One pair with a device at each node
+  rectified the hi-range difference (the common mode sat 45 mV low at ss, 1.62 V,
+  0 C). Sensing the hi taps halved the loop gain and the margin fell to 42°. Two
+  pairs, one for each node against VCM, have an odd transfer and rectify nothing,
+  but with a source resistor to a shared tail they had no headroom at ss, 1.62 V,
+  0 C: their sources and the pfet mirror diode at 0.39 V put the node-side device
+  out of saturation when B rose to 1.2 V, and the common mode rose 90 mV at the
+  hi-range grid corners (linearity_hi 2.68 %, ``signoff run``).
+
+The kept load has the 20 pF centre-tap capacitor, and two pairs that sense A and B
+against VCM, each with a 0.5 uA sink under every device and 800 kΩ between its
+sources, so no DC drop costs headroom and each pair stays linear to about ±0.45 V.
+The mirror is pfet_01v8_lvt, which keeps its diode near 0.87 V at ss, 1.62 V, 0 C.
+The four sinks copy the bias block's reference diode through IREF, which removes the
+IBC branch, its 1 uA diode and 0.44 uA mirror, and lowers the supply from 47.5 to
+46.6 uA at tt. CMO carries only the trim gates, and the 77 pF MIM is gone. The
+remaining cost is a small common-mode error at large differences: at the hi-range
+grid corners the nodes' common mode sits up to 34 mV above VCM at ss, 1.62 V, 0 C
+(scratch DC sweep, every block but the core on its schematic), because each sense
+device's threshold rises with its source, and linearity_hi reads 1.41 % there
+against 1.15 % before. Tying each sense device's body to its source in an isolated
+p-well halved that error and gave 1.29 % in a scratch copy, and was not adopted,
+because it needs four deep n-well pockets for a row that holds with margin.
+
+The figures below come from ``signoff run signoff/godquar.toml`` and ``signoff run
+signoff/godquar_crossings.toml``, core extracted, the other blocks on their
+schematics. The nodes' common mode moves by at most 36 mV over the carrier cycle
+(node_cm_hi at slow_cold) against ±92 mV at tt in lo before, and the clamp's drive,
+CMG − (A + B)/2, is at most 71 mV (fs, 1.98 V, 70 C) against the clamp's threshold of
+0.47 V there. X's common mode at ±50 mV moves the demodulated output by at most
+0.36 % of full scale in lo and 0.62 % in hi (electrode), the CMFB margin is 49.8° or
+more, start-up takes 38 to 47 us instead of 68 to 90 us, and the offset of 120
+samples reads −5.9 to +6.5 mV.
+
+37. Range-change settling figure
+--------------------------------
+
+rng_settle read 18.999 us at every corner, because it was the 20 us window of a
+trailing mean over one carrier period. The figure is now taken on the error of OUT −
+VCM against the steady state of the new range, its last carrier period before the
+next change, repeated. The error is averaged over half a carrier period, one period
+of the second harmonic, in windows that begin after the change, and each window's
+mean is placed at its centre. An ideal step reads zero, and a decay its true time
+within 0.2 us (tests/test_figures.py). A first version judged the raw error sample by
+sample. It read 137 us with X at the hi full scale at ff, 1.98 V, 70 C with high
+passives, because the carrier ripple's shape follows the inputs' common mode while it
+settles with the network's 1 ms, and stays 3 to 5 mV off for that long while the
+demodulated error is under 1.5 mV. That figure is still printed as rng_raw_up_us and
+rng_raw_down_us. The electrode steps are judged the same way against the run with no
+common mode.
+
+With X at the hi full scale the change from the overloaded lo range took 355 us at tt
+and 1,675 us at sf, 1.62 V, 0 C on the load before note 36 (trailing mean, rangestep).
+With the load of note 36 both changes settle in 5.6 to 11.6 us at every locked and
+crossing corner (rng_settle_overload, sign-off runs above).
+
+38. ADC load for bandwidth and acquisition
+------------------------------------------
+
+The 50 kΩ isolation resistor and the ADC load form a pole outside the amplifier loop,
+near 0.56 to 0.64 MHz at 5 pF. At 5 pF the bandwidth read 368 kHz at slow_cold and
+338 kHz at ff, 1.98 V, 70 C with high passives, against 400 kHz, and a 5 pF sample
+reset to a rail read 0.49 mV at tt and 0.91 to 1.97 mV at slow_cold and that crossing
+after a 2 us acquisition, against 0.4 mV (``signoff sim signoff/godquar.toml bandwidth
+--at cload=5p`` and ``kickback --at csample=5p``, core extracted, load of 2ed80d8). A
+smaller resistor moves the pole but does not rescue the acquisition. At sf, 1.62 V,
+0 C with OUT 460 mV above VCM and the capacitor reset to VSS the sample read 1.11,
+1.00 and 0.93 mV at 25, 30 and 35 kΩ. The error comes from the output stage, whose
+pfet sits at the edge of saturation and sources only 25 to 30 uA, so OUT overshoots by
+38 mV and still rings by about 1 mV at 2 us (scratch copy of the kickback testbench
+with internal nodes saved). At 25 kΩ the amplifier's margin fell to 53.4° at ss,
+1.62 V, 0 C with low passives, and at 30 kΩ to 55.1°. The resistor stays at 50 kΩ,
+and bandwidth and acquisition are stated to 2.5 pF, where the rows bandwidth_load and
+kickback_load hold them at every locked and crossing corner, while 0.3 to 5 pF holds
+for the stability rows. On the load of note 36 the same 5 pF runs read 334 kHz and
+1.99 mV at worst (ff, 1.98 V, 70 C, high passives, ``signoff sim
+sim/godquar_sim.toml bandwidth --at cload=5p`` and ``kickback --at csample=5p``).
+
+39. Planted CMFB fault after the load change
+--------------------------------------------
+
+The fault that drew the trim-centring copy mirror to the CMFB bias pin IBC no longer
+applied, because the IBC branch is gone. It now draws the copy mirror's outputs to
+its own diode node, which leaves the sources on their 2 uA bias alone, so each trim
+carries about 4 uA (scratch operating point at tt and slow_cold). The loop then
+crosses over near 0.83 MHz and its margin falls to 38.6° at tt and slow_cold
+(``signoff sim signoff/godquar.toml stability``, scratch copy of the load), so
+cmfb_phase_margin catches it. The string-length fault was rebased on the new load
+and still moves fitted_gain_lo_tt.

@@ -289,3 +289,77 @@ The figures after the fix come from ``signoff run signoff/godquar.toml`` and
        and the datasheet, section 4).
      - psrr (ripple_min_lo, ripple_min_hi, ripple_1m_lo, ripple_1m_hi), every
        corner and crossing
+
+5. Review of the channel after the margins work
+-----------------------------------------------
+
+The findings below come from runs of the channel after the margins work with the
+electrode's common mode apart from Y's, a range change with an overloading carrier,
+the largest ADC load that the datasheet stated, and from a reading of the records.
+The table gives each finding with the testbench or run that now covers it. The
+figures after the fix come from ``signoff run signoff/godquar.toml`` and ``signoff
+run signoff/godquar_crossings.toml``, core extracted, unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - With 50 Hz of common mode on X alone through the recommended network, the
+       demodulated output stepped by 5.9 % of full scale at sf, 1.62 V, 0 C, and the
+       nodes swung from 0.30 to 1.27 V every carrier cycle. The CMFB amplifier slewed
+       on its 77 pF at twice the carrier, and the start-up clamp deepened the state.
+     - Serious
+     - A 20 pF capacitor on the centre tap returns the twice-carrier current through
+       the string halves, and the CMFB amplifier senses A and B against VCM with a
+       pair for each node, on 2 uA that never slews (design note 36). The electrode
+       rows read at most 0.36 % (lo) and 0.62 % (hi) of full scale, no step moves
+       the output by 4 mV, the nodes' common mode moves by at most 36 mV, and the
+       clamp's drive stays 0.4 V under its threshold.
+     - electrode (electrode_cm_lo, electrode_cm_hi, electrode_step_lo,
+       electrode_step_hi), demod (node_cm_lo, node_cm_hi, clamp_off_lo,
+       clamp_off_hi), every corner and crossing
+   * - 30
+     - The load's comment placed the 77 pF MIM over the load sources, which the
+       kit's capm.10 forbids and no deck of the sign-off catches.
+     - Moderate
+     - The 77 pF MIM is gone. The load's only MIM is 20 pF on the centre tap, and its
+       comment places it beside the sources. The kit's capm rules stay to be run as
+       the project's own check once the load is drawn.
+     - the load's own analog configuration, once the load is drawn (not yet built)
+   * - 31
+     - The 1 MHz supply rows read 6.6 to 8.0 dB against 15 dB, and the datasheet's
+       remedy, 2.7 nF, is about 1.35 mm² of MIM, nine times the channel.
+     - Moderate
+     - The missed rows keep their limit, stand in signoff/pending and carry
+       out_of_reach with three attempts. With the load of note 36 the hi range meets
+       15 dB at the locked corners. The datasheet states the filter as a requirement
+       on the chip's supply, with at least 9 dB of rejection at 1 MHz.
+     - psrr (ripple_1m_lo, ripple_1m_hi), every corner and crossing
+   * - 32
+     - With X at the hi full scale, lo overloaded two times, the range change to hi
+       took 355 us at tt and 1,675 us at sf, 1.62 V, 0 C against 50 us.
+     - Serious
+     - The load of note 36 keeps the nodes out of that state. Both changes now settle
+       in 5.6 to 11.6 us at every corner, judged on a half-period mean of the error
+       against the new range's steady state in windows that begin after the change
+       (design note 37).
+     - rangestep (rng_settle_overload at X = 0.2 V, and rng_settle), every corner
+       and crossing
+   * - 33
+     - At 5 pF on OUT the bandwidth read 368 kHz at slow_cold and a 2 us acquisition
+       of 5 pF left 0.49 to 1.97 mV, because the isolation resistor and the load
+       form a pole outside the loop.
+     - Moderate
+     - No isolation resistor from 25 to 50 kΩ holds the acquisition at 5 pF without
+       losing amplifier margin (design note 38). Bandwidth and acquisition are
+       stated to 2.5 pF, where they read at least 432 kHz and at most 0.19 mV, and
+       0.3 to 5 pF stays for stability.
+     - bandwidth (bandwidth_load at 2.5 pF), kickback (kickback_load at 2.5 pF),
+       stability (amp_pm_load, amp_gm_load at 0.3 to 5 pF), every corner and
+       crossing

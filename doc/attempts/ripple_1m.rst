@@ -120,3 +120,19 @@ that adds 10 dB at 1 MHz, for example a first-order RC with its corner below
 300 kHz, brings the channel past the 15 dB of the rows. Its series resistance must
 drop under 10 mV at the 47.5 uA of the channel, so it needs R ≤ 200 Ω and
 C ≥ 2.7 nF.
+
+The capacitor is about 1.35 mm² of MIM, nine times the channel, so it belongs to the
+chip's supply, its regulator or a capacitor at the supply pin, and not to the
+channel. The supply must add at least 9 dB of rejection at 1 MHz.
+
+4. After the load change
+------------------------
+
+The load of design note 36 holds the taps' common mode with a 20 pF capacitor on
+the centre tap, which also returns part of the supply's common-mode current near
+1 MHz. The hi range, whose taps sit halfway to the centre tap, now reads 15.1 dB at
+fast_hot and 18.1 to 21.9 dB at the other locked corners, so ripple_1m_hi is met
+there. The lo range reads 7.9 dB at fast_hot, and among the crossings lo reads
+6.6 dB and hi 10.3 dB at sf, 1.62 V, 0 C (``signoff run signoff/godquar.toml`` and
+``signoff run signoff/godquar_crossings.toml``, core extracted). The missed rows stay
+in signoff/pending and carry out_of_reach with attempts 3, 4 and 8 above.
