@@ -17,8 +17,8 @@ The five leaf cells and the nets between them are shown below.
    v  v  v  v                   +------+------+
  +-------------+   A, B         | HA, HB taps |   A, B, HA, HB  +-----------+
  |    core     |--------------->|    load     |---------------->|    amp    |-50k-> OUT
- | 8 squaring  |                | res_high_po |                 | two-stage |   (0.3 to
- | 4 triode    |                | PMOS + CMFB |                 | class AB  |    5 pF)
+ | 8 squaring  |                | res_high_po |                 | two-stage |   (up to
+ | 4 triode    |                | PMOS + CMFB |                 | class AB  |   2.5 pF)
  +------^------+                +------^------+                 +-----^-----+
         | VG                           | VCM                          | VCM, RNG
  +------+------+      VQ (out)         |                              |
