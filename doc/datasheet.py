@@ -81,6 +81,11 @@ def row(values, name, corners=None):
     return found
 
 
+def least_of(tables, names):
+    """The least figure of the named rows over every corner of every run."""
+    return min(value for table in tables for name in names for values in row(table, name).values() for value in values)
+
+
 def fitted_card(corner):
     """The fitted parameters of the model at a corner."""
     path = folder("S1", "model", corner) / "model" / "godquar_fit.spice"
@@ -442,10 +447,9 @@ def fields():
     at_50k = channel_figure("psrr", "psrr_out_50k_db", crossings)
     weakest = min(at_50k, key=at_50k.get)
     found["psrr_out_50k_worst"], found["psrr_out_50k_worst_corner"] = number(at_50k[weakest]), weakest
-    at_1m = {corner: min(values) for table in (s1, s2) for name in ("ripple_1m_lo", "ripple_1m_hi")
-             for corner, values in row(table, name).items()}
-    found["ripple_1m_least"] = number(min(at_1m.values()))
-    found["ripple_1m_shortfall"] = number(np.ceil(plots.RIPPLE_1M_LIMIT_DB - min(at_1m.values())))
+    least_1m = least_of((s1, s2), ("ripple_1m_lo", "ripple_1m_hi"))
+    found["ripple_1m_least"] = number(least_1m)
+    found["ripple_1m_shortfall"] = number(np.ceil(plots.RIPPLE_1M_LIMIT_DB - least_1m))
     found["acquisition_most"] = number(max(channel_figure("kickback", "kickback_settle_us", crossings).values()), 2)
     settling = [value for table in (s1, s2) for values in row(table, "rng_settle").values() for value in values]
     found["rng_settle_least"], found["rng_settle_most"] = number(min(settling), 2), number(max(settling), 2)

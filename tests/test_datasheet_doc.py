@@ -57,3 +57,15 @@ def test_rows_keep_both_ends_of_a_mismatch_row(tmp_path, monkeypatch):
     found = datasheet.rows("S1")
     assert found["offset"]["tt"] == [-7.2, 8.1]
     assert np.isclose(found["bandwidth"]["slow_cold"][0], 472)
+
+
+@pytest.mark.parametrize("lo, hi", [((7.9, 6.6), (15.1, 10.3)), ((15.1, 10.3), (7.9, 6.6))])
+def test_least_of_takes_every_row_and_run(lo, hi):
+    s1 = {"ripple_lo": {"fast_hot": [lo[0]]}, "ripple_hi": {"fast_hot": [hi[0]]}}
+    s2 = {"ripple_lo": {"sf_cold_low_vdd": [lo[1]]}, "ripple_hi": {"sf_cold_low_vdd": [hi[1]]}}
+    assert datasheet.least_of((s1, s2), ("ripple_lo", "ripple_hi")) == pytest.approx(6.6)
+
+
+def test_least_of_a_missing_row_fails():
+    with pytest.raises(MeasureError):
+        datasheet.least_of(({"ripple_lo": {"tt": [9.0]}},), ("ripple_lo", "ripple_hi"))
