@@ -274,9 +274,10 @@ within 0.36 % of full scale in lo and 0.62 % in hi of its value with no common m
 and a 50 mV step of the common mode never moves it by 4 mV (electrode, every locked
 and crossing corner). The nodes' common mode moves by at most 36 mV over the carrier
 cycle at full scale (node_cm_lo, node_cm_hi). Before this load, the same 50 Hz
-common mode put the nodes into a state that swung from 0.35 to 1.29 V every cycle,
-and the output was off by up to 5.6 % (`doc/node_cm.png`, section 3 of the
-datasheet).
+common mode put the nodes into a state that swung from 0.35 to 1.29 V every cycle at
+sf, 1.62 V, 0 C, and the output was off by 6.0 % there and by up to 27.8 % at ss,
+1.62 V, 0 C with low passives (the same testbench on the load of 2ed80d8, and
+`doc/node_cm.png` in section 5 of the datasheet).
 
 VQ steps by about 34 mV when RNG changes (0.864 V in lo, 0.897 V in hi at tt, from a
 scratch operating-point testbench with every block from its schematic), and the
