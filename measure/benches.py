@@ -119,7 +119,7 @@ def demod(folder):
     window = (table["time"] >= DEMOD_START) & (table["time"] <= stop)
     lowest = min(np.min(table["v(xdut.a)"][window]), np.min(table["v(xdut.b)"][window]))
     common_mode = _node_common_mode(table)[window]
-    clamp = table["v(xdut.cmg)"][window] - 0.5 * (table["v(xdut.a)"] + table["v(xdut.b)"])[window]
+    clamp = (table["v(xdut.cmg)"] - table["v(vcm)"])[window] - common_mode
     return {"dc_mv": 1e3 * level, "node_min_mv": 1e3 * lowest,
             "node_cm_high_mv": 1e3 * np.max(common_mode), "node_cm_low_mv": 1e3 * np.min(common_mode),
             "node_cm_excursion_mv": 1e3 * np.max(np.abs(common_mode)), "clamp_drive_mv": 1e3 * np.max(clamp)}
