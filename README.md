@@ -93,7 +93,7 @@ that the amplifier senses.
 | function_hi (demod in hi) | 130 to 270 mV | 203.5 mV | 149.0 mV (fast_hot), 255.3 mV (slow_cold) |
 | node_headroom_hi (lowest of A, B in hi demod) | ≥ 550 mV | 728 mV | 699 mV (slow_cold) |
 | node_cm_lo, node_cm_hi (nodes' common mode from VCM over the carrier cycle) | ≤ 75 mV | 28.8 mV, 27.4 mV | 30.6 mV, 36.2 mV (slow_cold) |
-| clamp_off_lo, clamp_off_hi (CMG − (A + B)/2, the start-up clamp's drive) | ≤ 250 mV | −0.45 V | 0.05 V (fast_hot) |
+| clamp_off_lo, clamp_off_hi (CMG − (A + B)/2, the start-up clamp's drive) | ≤ 250 mV | −0.21 V | 0.05 V (fast_hot) |
 | trim_range_cold (trim current at hi grid corners, 0 C) | ≤ 4 uA | 1.01 uA | 1.03 uA (slow_cold) |
 | trim_floor (trim current, mean − 3σ) | ≥ 0.2 uA | 0.37 uA | tt only |
 | cm_zero_lo, cm_zero_hi (zero-input output) | ≤ 4 mV | 0.07 mV | 0.15 mV (slow_cold) |
