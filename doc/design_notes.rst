@@ -631,7 +631,7 @@ because it needs four deep n-well pockets for a row that holds with margin.
 The figures below come from ``signoff run signoff/godquar.toml`` and ``signoff run
 signoff/godquar_crossings.toml``, core extracted, the other blocks on their
 schematics. The nodes' common mode moves by at most 36 mV over the carrier cycle
-(node_cm_hi at slow_cold) against ±92 mV at tt in lo before, and the clamp's drive,
+(node_cm_hi at slow_cold) against ±92 mV at tt in lo on the load of 2ed80d8 (demod), and the clamp's drive,
 CMG − (A + B)/2, is at most 71 mV (fs, 1.98 V, 70 C) against the clamp's threshold of
 0.47 V there. X's common mode at ±50 mV moves the demodulated output by at most
 0.36 % of full scale in lo and 0.62 % in hi (electrode), the CMFB margin is 49.8° or
