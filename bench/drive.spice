@@ -11,9 +11,10 @@ vcmsrc   vcms   0      0.9
 rvcm     vcms   vcm    10k
 vrngsrc  rngs   0      {hi*vdd}
 rrng     rngs   rng    10k
+vpd      pd     0      {pdon*vdd}
 
 * ---- X and Y about VQ ------------------------------------------------------
-.param cmoffset=0  xharmonic=1
+.param cmoffset=0  xharmonic=1  pdon=0
 eqbuf    vqb    0      vq     0      1
 vcmoff   vqc    vqb    dc {cmoffset}
 vx       xd     0      dc {xdc} ac {xac} sin({xdc} {xamp} {xharmonic*fsig})

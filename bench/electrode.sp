@@ -25,13 +25,14 @@
 
 vdd      vdd    0      {vdd}
 iref     0      iref   1u
-xdut     vdd 0 xp xn yp yn vq rng iref vcm out   godquar
+xdut     vdd 0 xp xn yp yn vq rng pd iref vcm out   godquar
 
 * ---- references ------------------------------------------------------------
 vcmsrc   vcms   0      0.9
 rvcm     vcms   vcm    10k
 vrngsrc  rngs   0      {hi*vdd}
 rrng     rngs   rng    10k
+vpd      pd     0      0
 
 * ---- electrode common mode, on X only ----------------------------------------
 vcmx     cmx    0      dc 0  sin(0 {cmsine*cmpins/cmgain} {cmfreq} 0 0 {-cmlead})

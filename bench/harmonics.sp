@@ -13,7 +13,7 @@
 
 vdd      vdd    0      {vdd}
 iref     0      iref   1u
-xdut     vdd 0 xp xn yp yn vq rng iref vcm out   godquar
+xdut     vdd 0 xp xn yp yn vq rng pd iref vcm out   godquar
 
 * ---- 4 whole carrier periods after 40 us, for each multiple -----------------
 .control

@@ -14,7 +14,7 @@
 
 vdd      vdd    0      {vdd}
 iref     0      iref   1u
-xdut     vdd 0 xp xn yp yn vq rng iref vcm out   godquar
+xdut     vdd 0 xp xn yp yn vq rng pd iref vcm out   godquar
 
 * ---- sampling capacitor and switches ---------------------------------------
 * 300 Ohm stands for a CMOS sampling switch sized for 2 pF. Its 0.6 ns

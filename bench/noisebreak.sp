@@ -12,7 +12,7 @@
 
 vdd      vdd    0      {vdd}
 iref     0      iref   1u
-xdut     vdd 0 xp xn yp yn vq rng iref vcm out   godquar
+xdut     vdd 0 xp xn yp yn vq rng pd iref vcm out   godquar
 
 .control
 noise v(out,vcm) vx lin 3 49k 51k 1

@@ -13,13 +13,14 @@
 
 vdd      vdd    0      {vdd}
 iref     0      iref   1u
-xdut     vdd 0 xp xn yp yn vq rng iref vcm out   godquar
+xdut     vdd 0 xp xn yp yn vq rng pd iref vcm out   godquar
 
 * ---- references ------------------------------------------------------------
 vcmsrc   vcms   0      0.9
 rvcm     vcms   vcm    10k
 vrngsrc  rngs   0      pwl(0 0 {up} 0 {up+1n} {vdd} {down} {vdd} {down+1n} 0)
 rrng     rngs   rng    10k
+vpd      pd     0      0
 
 * ---- in-phase carriers, X at the lo full scale unless xamp is set ----------
 vxp      xps    0      sin(0 {xamp/2} {fsig})

@@ -5,9 +5,15 @@
 * The channel is wired here as in godquar.spice, with the two loops opened
 * at their break ports: the drive node to FB of the amplifier, CMO to CMG of
 * the load. The ADC load (cload) sits behind the isolation resistor on OUT.
+* The input stages of the control pins and the precharge are left out: RNG
+* reaches the range switches directly, and power-down is tied off.
 * Each loop gets a 1 V series injection and then a 1 A shunt injection.
+* X and Y sit about a copy of VQ filtered as the input network filters it
+* (1 MOhm to 1 nF a pin), so the inputs do not follow VQ at the loops'
+* crossovers. An unfiltered copy let VG, which the CMFB loop moves through
+* the core, return to the inputs through VQ, and read 5 to 10 degrees more
+* CMFB margin than the AC-coupled channel has.
 .include ../cells/godquar.spice
-.include drive.spice
 
 .param vdd=1.8  hi=0  xdc=0  ydc=0  xac=0  xamp=0  yamp=0  fsig=50k
 .param ampv=0  ampi=0  cmv=0  cmi=0
@@ -15,13 +21,38 @@
 vdd      vdd    0      {vdd}
 iref     0      iref   1u
 
+* ---- references --------------------------------------------------------------
+vcmsrc   vcms   0      0.9
+rvcm     vcms   vcm    10k
+vrngsrc  rngs   0      {hi*vdd}
+rrng     rngs   rng    10k
+
+* ---- X and Y about the network's copy of VQ -----------------------------------
+rqf      vq     vqf    250k
+cqf      vqf    0      4n
+eqbuf    vqb    0      vqf    0      1
+vx       xd     0      dc {xdc} ac {xac}
+vy       yd     0      dc {ydc}
+exp      xps    vqb    xd     0      0.5
+exn      xns    vqb    xd     0     -0.5
+eyp      yps    vqb    yd     0      0.5
+eyn      yns    vqb    yd     0     -0.5
+rxp      xps    xp     10k
+rxn      xns    xn     10k
+ryp      yps    yp     10k
+ryn      yns    yn     10k
+
+* ---- ADC capacitance ----------------------------------------------------------
+.param cload=2p
+cadc     out    0      {cload}
+
 * ---- channel with opened loops ---------------------------------------------
 xcore    xp xn yp yn vg a b 0                  godquar_core
-xload    vdd 0 a b ha hb vcm ibl iref cmo cmg  godquar_load
-xamp     vdd 0 a b ha hb rng vcm drv fb iba    godquar_amp
+xload    vdd 0 a b ha hb vcm vdd ibl irg cmo cmg               godquar_load
+xamp     vdd 0 a b ha hb rng 0 vdd vcm drv fb iba             godquar_amp
 xriso    drv    out    0      sky130_fd_pr__res_high_po_0p69 l=106
-xrep     vdd 0 rng ibr vq vg                   godquar_replica
-xbias    vdd 0 iref ibr ibl iba                godquar_bias
+xrep     vdd 0 rng 0 vdd ibr ibk vq vg                         godquar_replica
+xbias    vdd 0 iref 0 vdd irg ibr ibl iba ibk                  godquar_bias
 cwxp     xp     0      20f
 cwxn     xn     0      20f
 cwyp     yp     0      20f

@@ -11,7 +11,7 @@
 
 vdd      vdd    0      dc {vdd}  pwl(0 0 10u {vdd})
 iref     0      iref   dc 1u     pwl(0 0 10u 1u)
-xdut     vdd 0 xp xn yp yn vq rng iref vcm out   godquar
+xdut     vdd 0 xp xn yp yn vq rng pd iref vcm out   godquar
 
 .control
 set wr_vecnames

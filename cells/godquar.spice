@@ -2,14 +2,15 @@
 * godquar.spice   Godquar demodulating multiplier, top level
 * ============================================================================
 * Leaf cells come from their own files. The testbenches include this file,
-* and signoff supplies the leaf cells.
+* and signoff supplies the leaf cells. PD high powers the channel down; the
+* reference diode keeps sinking IREF and a keeper holds VQ.
 
-.subckt godquar VDD VSS XP XN YP YN VQ RNG IREF VCM OUT
+.subckt godquar VDD VSS XP XN YP YN VQ RNG PD IREF VCM OUT
 
 * ---- signal path -----------------------------------------------------------
-xcore   XP XN YP YN VG A B VSS                  godquar_core
-xload   VDD VSS A B HA HB VCM IBL IREF CMG CMG  godquar_load
-xamp    VDD VSS A B HA HB RNG VCM DRV DRV IBA   godquar_amp
+xcore   XP XN YP YN VG A B VSS                          godquar_core
+xload   VDD VSS A B HA HB VCM PDB IBL IRG CMG CMG       godquar_load
+xamp    VDD VSS A B HA HB RNGI PDI PDB VCM DRV DRV IBA  godquar_amp
 
 * ---- output isolation ------------------------------------------------------
 * 50 kOhm between the amplifier's drive node and OUT keeps the ADC's 0.3 to
@@ -17,8 +18,16 @@ xamp    VDD VSS A B HA HB RNG VCM DRV DRV IBA   godquar_amp
 xriso   DRV   OUT   VSS   sky130_fd_pr__res_high_po_0p69 l=106
 
 * ---- references ------------------------------------------------------------
-xrep    VDD VSS RNG IBR VQ VG                   godquar_replica
-xbias   VDD VSS IREF IBR IBL IBA                godquar_bias
+xrep    VDD VSS RNGI PDI PDB IBR IBK VQ VG              godquar_replica
+xbias   VDD VSS IREF PDI PDB IRG IBR IBL IBA IBK        godquar_bias
+
+* ---- control pins ------------------------------------------------------------
+* One input stage a pin, so every switch of a function changes at once
+xrng    VDD VSS RNG RNGI RNGB                           godquar_ctl
+xpd     VDD VSS PD PDI PDB                              godquar_ctl
+
+* ---- power-on precharge of the coupled inputs --------------------------------
+xpre    VDD VSS IREF VQ XP XN YP YN                     godquar_pre
 
 * ---- estimated wire load ---------------------------------------------------
 * Routing between the blocks, at about 0.1 fF/um of metal 2 over substrate.

@@ -2,7 +2,7 @@
 * godquar_amp.spice   output amplifier with differential-difference input
 * =====================================================================
 
-.subckt godquar_amp VDD VSS A B HA HB RNG VCM OUT FB IBA
+.subckt godquar_amp VDD VSS A B HA HB RNG PD PDB VCM OUT FB IBA
 
 * ---- bias -----------------------------------------------------------
 * Wide, short pfet diode keeps IBA near 0.5 V at ss 1.62 V 0 C
@@ -133,6 +133,14 @@ xrdiv1    FB     DIV1   VSS    sky130_fd_pr__res_high_po_0p69 l=106
 xrdiv2    DIV1   MID    VSS    sky130_fd_pr__res_high_po_0p69 l=106
 xrdiv3    MID    DIV3   VSS    sky130_fd_pr__res_high_po_0p69 l=106
 xrdiv4    DIV3   VCM    VSS    sky130_fd_pr__res_high_po_0p69 l=106
+
+* ---- power-down ------------------------------------------------------
+* The bias gates and both output gates are held off, so OUT rests at VCM
+* through the divider. The switches on D2 and NG load them with about 2 fF.
+xmoffiba  IBA    PDB    VDD    VDD    sky130_fd_pr__pfet_01v8     w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmoffnb   NBIAS  PD     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmoffd2   D2     PDB    VDD    VDD    sky130_fd_pr__pfet_01v8     w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmoffng   NG     PD     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---- well junctions ------------------------------------------------
 * Isolated p-well to deep n-well at VDD, 300 um^2 and 70 um a well. The

@@ -29,7 +29,10 @@ SWING_WINDOW = 0.5
 PSRR_FREQUENCIES = {"1k": 1e3, "50k": 50e3}
 PSRR_SWEEP_TOP = 10e6
 NOISE_FREQUENCY = 50e3
-NOISE_BLOCKS = {"xcore": "core", "xload": "load", "xamp": "amp", "xriso": "amp", "xrep": "replica", "xbias": "bias"}
+# The control pins' input stages and the precharge count with the bias: none
+# of them carries signal.
+NOISE_BLOCKS = {"xcore": "core", "xload": "load", "xamp": "amp", "xriso": "amp", "xrep": "replica", "xbias": "bias",
+                "xrng": "bias", "xpd": "bias", "xpre": "bias"}
 NOISE_SOURCES = ("rxp", "rxn", "ryp", "ryn", "rvcm", "rrng")
 NOISE_AGREEMENT = 0.01
 HARMONICS = (1, 3, 5, 7)
@@ -45,6 +48,23 @@ ELECTRODE_GRID = 0.2e-6
 ELECTRODE_STEP = 0.025
 # The reference must repeat from one carrier period to the next within this.
 ELECTRODE_REPEAT = 1e-3
+STARTNET_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
+STARTNET_GRID = 0.2e-6
+STARTNET_PROBE = 1e-3
+POWERDOWN_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
+POWERDOWN_GRID = 0.2e-6
+POWERDOWN_LEVEL = 2 / CARRIER
+POWERDOWN_GUARD = 1e-6
+# Time after each switching of the output that the pin sweeps leave to the
+# range change and wake-up rows, and the supply current's averaging window.
+# A switching begins where the output first leaves the tolerance of the level
+# it leaves, at most CONTROL_LEAD before it crosses the midpoint: a wake-up
+# holds OUT at its low rail for up to 17 us first.
+CONTROL_GUARD = {"rng": 50e-6, "pd": 100e-6}
+CONTROL_LEAD = 50e-6
+# A tenth of the row's 1 %, so that the start of a switching reads as such.
+CONTROL_TOLERANCE = 0.001 * figures.FULL_SCALE_OUT
+CONTROL_WINDOW = 10e-6
 
 
 def _output(table):
@@ -457,7 +477,130 @@ def electrode(folder):
     return found
 
 
+def _steady_end(time, output, name):
+    """The output's last carrier period, repeated, and its mean. A record that ends still moving raises."""
+    period = 1 / CARRIER
+    end = time[-1]
+    _, tail = figures.periodic_settling(time, output, period, end - 5 * period, end, ELECTRODE_TOLERANCE)
+    if tail > ELECTRODE_REPEAT:
+        raise MeasureError(f"{name} still changes by {1e3 * tail:.3g} mV from one carrier period to the next at its end")
+    return figures.repeat_period(time, output, period, end, time), figures.mean(time, output, end - period, end)
+
+
+def startnet(folder):
+    """Settling of the demodulated output after the supply ramp, from empty coupling capacitors."""
+    columns = ["time", "v(out)", "v(vcm)", "v(vq)", "v(xp)", "v(xn)", "v(yp)", "v(yn)", "v(vdd)"]
+    table = read(Path(folder) / "startnet.txt", columns)
+    time, output, supply = table["time"], _output(table), table["v(vdd)"]
+    powered = np.nonzero(supply >= 0.999 * np.max(supply))[0]
+    if np.max(supply) <= 0 or powered[0] == 0:
+        raise MeasureError("startnet.txt holds no supply ramp from 0 V")
+    ramp_end = time[powered[0]]
+    steady, final = _steady_end(time, output, "startnet.txt")
+    period = 1 / CARRIER
+    settle, settled = figures.demodulated_settling(time, output - steady, ramp_end, time[-1] - period, period / 2,
+                                                   STARTNET_GRID, STARTNET_TOLERANCE)
+    probe = ramp_end + STARTNET_PROBE
+    pins = {name: figures.mean(time, 0.5 * (table[f"v({name}p)"] + table[f"v({name}n)"]) - table["v(vq)"],
+                               probe - period / 2, probe + period / 2) for name in ("x", "y")}
+    return {"settle_us": 1e6 * settle, "settle_bound": 0 if settled else 1, "final_mv": 1e3 * final,
+            "pins_cm_x_mv": 1e3 * pins["x"], "pins_cm_y_mv": 1e3 * pins["y"]}
+
+
+def _powerdown_run(path):
+    columns = ["time", "v(out)", "v(vcm)", "v(vq)", "v(xp)", "v(xn)", "v(iref)", "v(pd)", "v(rng)", "i(vdd)"]
+    table = read(path, columns)
+    time, output = table["time"], _output(table)
+    rising, falling = figures.edges(time, table["v(pd)"], 0.5 * np.max(table["v(pd)"]))
+    if rising.size != 1 or falling.size != 1 or not rising[0] < falling[0]:
+        raise MeasureError(f"PD must rise once and then fall once in {path.name}; it rises {rising.size} and falls {falling.size} times")
+    down, wake = rising[0], falling[0]
+    window = POWERDOWN_LEVEL
+    if down - time[0] < window + POWERDOWN_GUARD or wake - down < window + POWERDOWN_GUARD:
+        raise MeasureError(f"{path.name} leaves less than {1e6 * window:.0f} us before or during the power-down")
+
+    def level(values, stop):
+        return figures.mean(time, values, stop - POWERDOWN_GUARD - window, stop - POWERDOWN_GUARD)
+
+    steady, final = _steady_end(time, output, path.name)
+    period = 1 / CARRIER
+    settle, settled = figures.demodulated_settling(time, output - steady, wake, time[-1] - period, period / 2,
+                                                   POWERDOWN_GRID, POWERDOWN_TOLERANCE)
+    return {"running_idd": -level(table["i(vdd)"], down), "idd": -level(table["i(vdd)"], wake),
+            "running_iref": level(table["v(iref)"], down), "iref": level(table["v(iref)"], wake),
+            "running_vq": level(table["v(vq)"], down), "vq": level(table["v(vq)"], wake),
+            "final_vq": level(table["v(vq)"], time[-1]), "out": level(output, wake),
+            "before": level(output, down), "final": final, "settle": settle, "settled": settled}
+
+
+def powerdown(folder):
+    """Supply, IREF and VQ in power-down, and the wake-up, in the same range and after a range change.
+
+    VQ in power-down is compared with its running level before the power-down
+    in the same range. After a range change the keeper drives the input
+    network's 4 nF through about 1 MOhm of its own, so VQ is still on its way
+    when PD falls. Its distance from the new range's running VQ, taken at the
+    record's end, is printed, and the wake-up after the change is judged.
+    """
+    same = _powerdown_run(Path(folder) / "same.txt")
+    changed = _powerdown_run(Path(folder) / "changed.txt")
+    vq_same = same["vq"] - same["running_vq"]
+    vq_changed = changed["vq"] - changed["final_vq"]
+    return {"pd_idd_ua": 1e6 * max(same["idd"], changed["idd"]),
+            "running_idd_ua": 1e6 * same["running_idd"],
+            "pd_iref_rise_mv": 1e3 * max(same["iref"] - same["running_iref"], changed["iref"] - changed["running_iref"]),
+            "running_iref_mv": 1e3 * same["running_iref"],
+            "pd_vq_same_mv": 1e3 * vq_same, "pd_vq_changed_mv": 1e3 * vq_changed,
+            "pd_vq_mv": 1e3 * abs(vq_same),
+            "pd_out_mv": 1e3 * max(same["out"], changed["out"], key=abs),
+            "wake_us": 1e6 * same["settle"], "wake_bound": 0 if same["settled"] else 1,
+            "wake_rng_us": 1e6 * changed["settle"], "wake_rng_bound": 0 if changed["settled"] else 1,
+            "wake_return_mv": 1e3 * (same["final"] - same["before"]), "final_mv": 1e3 * same["final"]}
+
+
+def _pin_sweep(path, pin):
+    """Worst supply current and output error of one pin's sweep, and its switching levels."""
+    table = read(path, ["time", "v(out)", "v(vcm)", "v(rng)", "v(pd)", "i(vdd)"])
+    time, output, level = table["time"], _output(table), table[f"v({pin})"]
+    top = int(np.argmax(level))
+    if top == 0 or top == time.size - 1 or level[0] > 0.01 * level[top] or level[-1] > 0.01 * level[top]:
+        raise MeasureError(f"{path.name} must sweep {pin.upper()} from 0 V up and back to 0 V")
+    held = CONTROL_WINDOW
+    low = figures.mean(time, output, time[0], time[0] + held)
+    high = figures.mean(time, output, time[top] - held / 2, time[top] + held / 2)
+    guard = CONTROL_GUARD[pin]
+    # A switching rings across the midpoint, so crossings within the guard of
+    # the first one belong to it.
+    crossings = []
+    for moment in np.sort(np.concatenate(figures.edges(time, output, 0.5 * (low + high)))):
+        if not crossings or moment > crossings[-1] + guard:
+            crossings.append(moment)
+    if len(crossings) != 2 or not crossings[0] < time[top] < crossings[1]:
+        raise MeasureError(f"the output of {path.name} must switch once on the way up and once on the way down; it switches {len(crossings)} times")
+    moments, current = figures.sliding_mean(time, -table["i(vdd)"], held, held / 4)
+    kept = np.ones(moments.size, dtype=bool)
+    free = np.ones(time.size, dtype=bool)
+    for moment, left in zip(crossings, (low, high)):
+        lead = (time >= moment - CONTROL_LEAD) & (time <= moment)
+        departed = np.nonzero(lead & (np.abs(output - left) > CONTROL_TOLERANCE))[0]
+        begin = time[departed[0]] if departed.size else moment
+        kept &= (moments < begin) | (moments - held > moment + guard)
+        free &= (time < begin) | (time > moment + guard)
+    error = np.minimum(np.abs(output - low), np.abs(output - high))[free]
+    return {f"{pin}_idd_max_ua": 1e6 * np.max(current[kept]),
+            f"{pin}_out_err_pct": 100 * np.max(error) / figures.FULL_SCALE_OUT,
+            f"{pin}_rise_v": np.interp(crossings[0], time, level),
+            f"{pin}_fall_v": np.interp(crossings[1], time, level),
+            f"{pin}_low_mv": 1e3 * low, f"{pin}_high_mv": 1e3 * high}
+
+
+def ctlpins(folder):
+    """Slow sweeps of RNG and PD: supply and output at every level away from the switching."""
+    folder = Path(folder)
+    return {**_pin_sweep(folder / "rng_sweep.txt", "rng"), **_pin_sweep(folder / "pd_sweep.txt", "pd")}
+
+
 BENCHES = {"dcgrid": dcgrid, "bandwidth": bandwidth, "demod": demod, "mismatch": mismatch, "offset": offset,
            "startup": startup, "stability": stability, "cmoffset": cmoffset, "rangestep": rangestep,
            "swing": swing, "psrr": psrr, "noisebreak": noisebreak, "harmonics": harmonics, "kickback": kickback,
-           "electrode": electrode}
+           "electrode": electrode, "startnet": startnet, "powerdown": powerdown, "ctlpins": ctlpins}

@@ -16,6 +16,8 @@ from measure.wrdata import MeasureError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 RANGES = ("lo", "hi")
+# Power-down levels are the means over the last 50 us of each record.
+POWERDOWN_LEVEL = 50e-6
 MODULE = "godquar_channel"
 
 # ---- AM record of model.sp ---------------------------------------------------
@@ -87,6 +89,14 @@ def operating_point(folder, name):
     return {column: float(values[0]) for column, values in table.items()}
 
 
+def powered_down(path):
+    """Supply current and OUT - VCM at the end of a power-down record."""
+    table = read(Path(path) / "pd.txt", ["time", "v(out)", "v(vcm)", "i(vdd)"])
+    time, end = table["time"], table["time"][-1]
+    return {"idd": -figures.mean(time, table["i(vdd)"], end - POWERDOWN_LEVEL, end),
+            "out": figures.mean(time, table["v(out)"] - table["v(vcm)"], end - POWERDOWN_LEVEL, end)}
+
+
 # ---- fit ---------------------------------------------------------------------
 
 def fit(folder):
@@ -104,6 +114,10 @@ def fit(folder):
                       f"offset_{name}_mv": 1e3 * fitted[name]["offset"], f"fy_{name}_mv_per_v": 1e3 * fitted[name]["fy"],
                       f"fit_worst_{name}_mv": 1e3 * fitted[name]["worst"], f"fp_{name}_khz": pole / 1e3,
                       f"vq_{name}": op["v(vq)"], f"vgg_{name}": op["v(xdut.vg)"], f"idd_{name}_ua": 1e6 * op["idd"]})
+
+    down = powered_down(folder)
+    parameters["idd_pd"] = down["idd"]
+    found.update({"pd_idd_ua": 1e6 * down["idd"], "pd_out_mv": 1e3 * down["out"]})
 
     # K, K_T and V_T are the devices' own, taken in lo. R_L then carries the
     # lo gain, and the hi tap ratio the hi gain.
@@ -189,6 +203,8 @@ def main():
         (models / "godquar_fit.spice").write_text(model_card(parameters, os.environ["SIGNOFF_CORNER"]))
         simulate(deck("model.sp", models, f".param vdd={os.environ['SIGNOFF_VDD']}"))
         found.update(compare(folder))
+        modelled = powered_down(models)
+        found.update({"pd_idd_model_ua": 1e6 * modelled["idd"], "pd_out_model_mv": 1e3 * modelled["out"]})
         found.update(record(models))
     except (ModelError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)

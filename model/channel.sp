@@ -11,7 +11,7 @@
 
 vdd      vdd    0      {vdd}
 iref     0      iref   1u
-xdut     vdd 0 xp xn yp yn vq rng iref vcm out   godquar
+xdut     vdd 0 xp xn yp yn vq rng pd iref vcm out   godquar
 
 .control
 set wr_vecnames
@@ -83,5 +83,14 @@ reset
 save v(out) v(vcm)
 tran 20n 120u
 wrdata demod_hi.txt v(out) v(vcm)
+
+* ---- power-down ------------------------------------------------------------
+alterparam xamp=0
+alterparam yamp=0
+alterparam pdon=1
+reset
+save v(out) v(vcm) i(vdd)
+tran 1u 200u
+wrdata pd.txt v(out) v(vcm) i(vdd)
 .endc
 .end

@@ -6,9 +6,9 @@
 
 // The name must not match an XSPICE code model, which ngspice would take
 // in its place.
-module godquar_channel(VDD, VSS, XP, XN, YP, YN, VQ, RNG, IREF, VCM, OUT);
-    inout VDD, VSS, XP, XN, YP, YN, VQ, RNG, IREF, VCM, OUT;
-    electrical VDD, VSS, XP, XN, YP, YN, VQ, RNG, IREF, VCM, OUT;
+module godquar_channel(VDD, VSS, XP, XN, YP, YN, VQ, RNG, PD, IREF, VCM, OUT);
+    inout VDD, VSS, XP, XN, YP, YN, VQ, RNG, PD, IREF, VCM, OUT;
+    electrical VDD, VSS, XP, XN, YP, YN, VQ, RNG, PD, IREF, VCM, OUT;
     electrical pole;
 
     // ---- square law of the core -------------------------------------------
@@ -36,6 +36,8 @@ module godquar_channel(VDD, VSS, XP, XN, YP, YN, VQ, RNG, IREF, VCM, OUT);
     // ---- pins ---------------------------------------------------------------
     parameter real idd_lo = 45.8e-6 from [0:inf);   // supply current, lo, A
     parameter real idd_hi = 45.8e-6 from [0:inf);   // supply current, hi, A
+    parameter real idd_pd = 0.5e-6  from [0:inf);   // supply current in power-down, A
+    parameter real rpull  = 1.2e6   from (0:inf);   // pull-down of RNG and PD, ohm
     parameter real rq     = 100e3   from (0:inf);   // VQ output resistance, ohm
     parameter real rcm    = 200e3   from (0:inf);   // feedback divider, VCM to OUT, ohm
     parameter real rout   = 100     from (0:inf);   // closed-loop output resistance, ohm
@@ -43,12 +45,14 @@ module godquar_channel(VDD, VSS, XP, XN, YP, YN, VQ, RNG, IREF, VCM, OUT);
     parameter real viref  = 0.6     from (0:inf);   // IREF pin voltage at 1 uA, V
     parameter real vswing = 0.02    from (0:inf);   // width of the RNG threshold, V
 
-    real hi, a_lo, a_hi, g_lo, g_hi, gain, c3, voff, fy, fp, vq, idd;
+    real hi, down, a_lo, a_hi, g_lo, g_hi, gain, c3, voff, fy, fp, vq, idd;
     real vx, vy, product;
 
     analog begin
-        // range select at half the supply, smooth so that it stays analog
-        hi = 0.5 * (1.0 + tanh((V(RNG, VSS) - 0.5 * V(VDD, VSS)) / vswing));
+        // range select and power-down at half the supply, smooth so that
+        // they stay analog; the input stages' hysteresis is not modelled
+        hi   = 0.5 * (1.0 + tanh((V(RNG, VSS) - 0.5 * V(VDD, VSS)) / vswing));
+        down = 0.5 * (1.0 + tanh((V(PD, VSS) - 0.5 * V(VDD, VSS)) / vswing));
 
         // degeneration factor A and conversion gain G of each range
         a_lo = sqrt(1.0 + 8.0 * kp * (vq_lo - vt) / (kt * (vgg_lo - vt)));
@@ -70,16 +74,20 @@ module godquar_channel(VDD, VSS, XP, XN, YP, YN, VQ, RNG, IREF, VCM, OUT);
         product = gain * (vx * vy + c3 * (vx * vx * vx * vy + vx * vy * vy * vy))
                 + voff + fy * vy;
 
-        // one pole on an internal node in volts, then the output resistance
+        // one pole on an internal node in volts, then the output resistance;
+        // in power-down the output stage is off and OUT rests at VCM through
+        // the feedback divider
         I(pole, VSS) <+ V(pole, VSS) - product;
         I(pole, VSS) <+ ddt(V(pole, VSS)) / (`M_TWO_PI * fp);
-        I(OUT, VSS)  <+ (V(OUT, VCM) - V(pole, VSS)) / rout;
+        I(OUT, VSS)  <+ (1.0 - down) * (V(OUT, VCM) - V(pole, VSS)) / rout;
         I(VCM, OUT)  <+ V(VCM, OUT) / rcm;
 
         // reference pins and supply
         I(VQ, VSS)   <+ (V(VQ, VSS) - vq) / rq;
         I(IREF, VSS) <+ 1e-6 * V(IREF, VSS) / viref;
-        I(VDD, VSS)  <+ idd;
+        I(VDD, VSS)  <+ idd + down * (idd_pd - idd);
+        I(RNG, VSS)  <+ V(RNG, VSS) / rpull;
+        I(PD, VSS)   <+ V(PD, VSS) / rpull;
 
         // gate load of the inputs
         I(XP, VSS) <+ cin * ddt(V(XP, VSS));

@@ -569,3 +569,165 @@ def test_electrode_fails_on_a_missing_or_garbled_file(tmp_path):
     (tmp_path / "step_up.txt").unlink()
     with pytest.raises(MeasureError, match="no such file"):
         benches.electrode(tmp_path)
+
+
+# ---- start-up through the input network ----------------------------------------
+
+def write_startnet(folder, lag, step=0.1, ramp=10e-6, sign=1):
+    time = np.arange(0, 2e-3 + 1e-9, 0.2e-6)
+    supply = 1.8 * np.clip(time / ramp, 0, 1) if ramp else 1.8 + 0 * time
+    carrier = 0.1 * np.sin(2 * np.pi * 100e3 * time)
+    output = sign * (0.2 - step * np.exp(-np.clip(time - ramp, 0, None) / lag)) + carrier
+    pins = 0.86 - 0.05 * np.exp(-time / 200e-6)
+    write(folder / "startnet.txt", {"time": time, "v(out)": 0.9 + output, "v(vcm)": 0.9 + 0 * time,
+                                    "v(vq)": 0.86 + 0 * time, "v(xp)": pins + 0.05, "v(xn)": pins - 0.05,
+                                    "v(yp)": pins + 0.1, "v(yn)": pins - 0.1, "v(vdd)": supply})
+
+
+@pytest.mark.parametrize("lag", [100e-6, 50e-6])
+def test_startnet_settling_from_the_ramp(tmp_path, lag):
+    write_startnet(tmp_path, lag)
+    found = benches.startnet(tmp_path)
+    # The mean over 10 us of the decay, placed at the window's centre, is the
+    # decay times sinh(5 us / lag) / (5 us / lag).
+    ratio = 5e-6 / lag
+    assert found["settle_us"] == pytest.approx(1e6 * lag * np.log(25 * np.sinh(ratio) / ratio), abs=0.3)
+    assert found["settle_bound"] == 0
+    assert found["final_mv"] == pytest.approx(200, abs=0.01)
+    assert found["pins_cm_x_mv"] == pytest.approx(-50 * np.exp(-1010e-6 / 200e-6), abs=0.01)
+
+
+def test_startnet_keeps_the_sign(tmp_path):
+    write_startnet(tmp_path, 100e-6, sign=-1)
+    assert benches.startnet(tmp_path)["final_mv"] == pytest.approx(-200, abs=0.01)
+
+
+def test_startnet_needs_a_supply_ramp(tmp_path):
+    write_startnet(tmp_path, 100e-6, ramp=0)
+    with pytest.raises(MeasureError, match="ramp"):
+        benches.startnet(tmp_path)
+
+
+def test_startnet_fails_on_a_garbled_file(tmp_path):
+    write_startnet(tmp_path, 100e-6)
+    garble_line(tmp_path / "startnet.txt", 300)
+    with pytest.raises(MeasureError, match="not numeric"):
+        benches.startnet(tmp_path)
+
+
+# ---- power-down -----------------------------------------------------------------
+
+def write_powerdown(path, lag, pd_current, vq_shift, final_vq=0.86, pd_edges=((100e-6, 900e-6),)):
+    time = np.arange(0, 1.4e-3 + 1e-9, 0.2e-6)
+    powered_down = np.zeros(time.size, dtype=bool)
+    for on, off in pd_edges:
+        powered_down |= (time >= on) & (time < off)
+    wake = pd_edges[-1][1]
+    carrier = 0.1 * np.sin(2 * np.pi * 100e3 * time)
+    after = np.clip(time - wake, 0, None)
+    output = np.where(powered_down, 0.0, 0.2 + carrier - 0.2 * np.exp(-after / lag) * (time >= wake))
+    vq = np.where(powered_down, final_vq + vq_shift, final_vq)
+    write(path, {"time": time, "v(out)": 0.9 + output, "v(vcm)": 0.9 + 0 * time, "v(vq)": vq,
+                 "v(xp)": vq + 0.05, "v(xn)": vq - 0.05, "v(iref)": np.where(powered_down, 0.66, 0.667),
+                 "v(pd)": 1.8 * powered_down, "v(rng)": 0 * time,
+                 "i(vdd)": -np.where(powered_down, pd_current, 47e-6)})
+
+
+@pytest.mark.parametrize("same, changed", [((20e-6, 0.5e-6, 0.004), (10e-6, 0.2e-6, -0.012)),
+                                           ((10e-6, 0.2e-6, -0.012), (20e-6, 0.5e-6, 0.004))])
+def test_powerdown_takes_the_worse_run(tmp_path, same, changed):
+    write_powerdown(tmp_path / "same.txt", *same)
+    write_powerdown(tmp_path / "changed.txt", *changed)
+    found = benches.powerdown(tmp_path)
+    assert found["pd_idd_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert found["running_idd_ua"] == pytest.approx(47, rel=1e-3)
+    assert found["pd_iref_rise_mv"] == pytest.approx(-7, abs=1e-3)
+    assert found["pd_vq_same_mv"] == pytest.approx(1e3 * same[2], abs=1e-3)
+    assert found["pd_vq_mv"] == pytest.approx(1e3 * abs(same[2]), abs=1e-3)
+    assert found["pd_vq_changed_mv"] == pytest.approx(1e3 * changed[2], abs=1e-3)
+    assert found["pd_out_mv"] == pytest.approx(0, abs=1e-6)
+    # The 200 mV gap closes with the lag, read as the mean over 10 us at its centre.
+    def expected(lag):
+        ratio = 5e-6 / lag
+        return 1e6 * lag * np.log(50 * np.sinh(ratio) / ratio)
+
+    assert found["wake_us"] == pytest.approx(expected(same[0]), abs=0.3)
+    assert found["wake_rng_us"] == pytest.approx(expected(changed[0]), abs=0.3)
+    assert found["wake_return_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_powerdown_compares_vq_after_a_range_change_with_the_new_range(tmp_path):
+    write_powerdown(tmp_path / "same.txt", 10e-6, 0.2e-6, 0.0)
+    write_powerdown(tmp_path / "changed.txt", 10e-6, 0.2e-6, 0.009, final_vq=0.895)
+    assert benches.powerdown(tmp_path)["pd_vq_changed_mv"] == pytest.approx(9, abs=1e-3)
+
+
+def test_powerdown_needs_one_power_down(tmp_path):
+    write_powerdown(tmp_path / "same.txt", 10e-6, 0.2e-6, 0.0, pd_edges=((100e-6, 300e-6), (500e-6, 900e-6)))
+    write_powerdown(tmp_path / "changed.txt", 10e-6, 0.2e-6, 0.0)
+    with pytest.raises(MeasureError, match="PD must rise once"):
+        benches.powerdown(tmp_path)
+
+
+def test_powerdown_needs_both_runs(tmp_path):
+    write_powerdown(tmp_path / "same.txt", 10e-6, 0.2e-6, 0.0)
+    with pytest.raises(MeasureError, match="no such file"):
+        benches.powerdown(tmp_path)
+
+
+# ---- control pins ---------------------------------------------------------------
+
+def write_pin_sweep(path, pin, switch_up, switch_down, low, high, bump=0.0, extra_switch=False):
+    time = np.arange(0, 4e-3 + 1e-9, 0.5e-6)
+    level = 1.8 * np.where(time < 2e-3, time / 2e-3, (4e-3 - time) / 2e-3)
+    switched = (time >= switch_up) & (time < switch_down)
+    if extra_switch:
+        switched ^= (time >= 2.5e-3) & (time < 2.6e-3)
+    # Each switching rings across the midpoint for 10 us.
+    ringing = sum(0.3 * (high - low) * np.sin(2 * np.pi * (time - edge) / 4e-6) * ((time >= edge) & (time < edge + 10e-6))
+                  for edge in (switch_up, switch_down))
+    output = np.where(switched, high, low) + ringing
+    current = 47e-6 + bump * ((time > 0.5e-3) & (time < 0.6e-3))
+    other = "pd" if pin == "rng" else "rng"
+    write(path, {"time": time, "v(out)": 0.9 + output, "v(vcm)": 0.9 + 0 * time, f"v({pin})": level,
+                 f"v({other})": 0 * time, "i(vdd)": -current})
+
+
+def test_ctlpins_reads_each_pin(tmp_path):
+    write_pin_sweep(tmp_path / "rng_sweep.txt", "rng", 1.2e-3, 3.1e-3, 0.4, 0.2, bump=5e-6)
+    write_pin_sweep(tmp_path / "pd_sweep.txt", "pd", 1.25e-3, 3.2e-3, 0.4, 0.0)
+    found = benches.ctlpins(tmp_path)
+    assert found["rng_idd_max_ua"] == pytest.approx(52, abs=0.01)
+    assert found["pd_idd_max_ua"] == pytest.approx(47, abs=0.01)
+    assert found["rng_out_err_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["rng_rise_v"] == pytest.approx(1.08, abs=1e-3)
+    assert found["rng_fall_v"] == pytest.approx(0.81, abs=1e-3)
+    assert found["pd_rise_v"] == pytest.approx(1.125, abs=1e-3)
+    assert found["rng_low_mv"] == pytest.approx(400, abs=0.01)
+    assert found["rng_high_mv"] == pytest.approx(200, abs=0.01)
+    assert found["pd_high_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_ctlpins_reads_an_output_between_the_levels(tmp_path):
+    write_pin_sweep(tmp_path / "rng_sweep.txt", "rng", 1.2e-3, 3.1e-3, 0.4, 0.2)
+    table = np.loadtxt(tmp_path / "rng_sweep.txt", skiprows=1)
+    # 40 us at 300 mV, half-way, well past the switching's guard
+    table[(table[:, 0] > 1.5e-3) & (table[:, 0] < 1.54e-3), 1] = 0.9 + 0.3
+    write(tmp_path / "rng_sweep.txt", dict(zip(["time", "v(out)", "v(vcm)", "v(rng)", "v(pd)", "i(vdd)"], table.T)))
+    write_pin_sweep(tmp_path / "pd_sweep.txt", "pd", 1.25e-3, 3.2e-3, 0.4, 0.0)
+    assert benches.ctlpins(tmp_path)["rng_out_err_pct"] == pytest.approx(25, abs=0.01)
+
+
+def test_ctlpins_fails_on_a_stage_that_switches_twice(tmp_path):
+    write_pin_sweep(tmp_path / "rng_sweep.txt", "rng", 1.2e-3, 3.1e-3, 0.4, 0.2, extra_switch=True)
+    write_pin_sweep(tmp_path / "pd_sweep.txt", "pd", 1.25e-3, 3.2e-3, 0.4, 0.0)
+    with pytest.raises(MeasureError, match="switch once"):
+        benches.ctlpins(tmp_path)
+
+
+def test_ctlpins_fails_on_a_garbled_file(tmp_path):
+    write_pin_sweep(tmp_path / "rng_sweep.txt", "rng", 1.2e-3, 3.1e-3, 0.4, 0.2)
+    write_pin_sweep(tmp_path / "pd_sweep.txt", "pd", 1.25e-3, 3.2e-3, 0.4, 0.0)
+    garble_line(tmp_path / "pd_sweep.txt", 100)
+    with pytest.raises(MeasureError, match="not numeric"):
+        benches.ctlpins(tmp_path)

@@ -8,7 +8,7 @@ from measure import figures
 from measure.wrdata import MeasureError
 from model import __main__ as bench
 
-from test_benches import write
+from test_benches import garble_line, write
 
 
 def grid(full_scale_x=0.1):
@@ -132,6 +132,14 @@ def write_runs(folder, gain_lo=20.0, gain_hi=10.0):
         response = 4 / (1 + 1j * frequency / 600e3)
         write(folder / f"ac_{name}.txt", {"frequency": frequency, "real_out": response.real, "imag_out": response.imag})
         write(folder / f"op_{name}.txt", {name: [value, value] for name, value in op.items()})
+    write_powerdown(folder, 0.4e-6, 0.001)
+
+
+def write_powerdown(folder, current, output):
+    """A power-down record that settles from the running current to the given one."""
+    time = np.linspace(0, 200e-6, 2001)
+    write(folder / "pd.txt", {"time": time, "v(out)": 0.9 + output * (1 - np.exp(-time / 5e-6)),
+                              "v(vcm)": 0.9 + 0 * time, "i(vdd)": -(current + 45e-6 * np.exp(-time / 10e-6))})
 
 
 def test_fit_puts_each_gain_in_the_equations(tmp_path):
@@ -144,6 +152,22 @@ def test_fit_puts_each_gain_in_the_equations(tmp_path):
     a = bench.degeneration(parameters["kp"], parameters["kt"], 0.86, 0.9, 0.5)
     assert bench.conversion_gain(parameters["kp"], parameters["rl"], a, 1.0) == pytest.approx(20.0, rel=1e-9)
     assert parameters["tap_hi"] == pytest.approx(0.5, rel=1e-9)
+    assert parameters["idd_pd"] == pytest.approx(0.4e-6, rel=1e-3)
+    assert found["pd_out_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_powered_down_reads_the_settled_level(tmp_path):
+    write_powerdown(tmp_path, 2e-6, -0.003)
+    found = bench.powered_down(tmp_path)
+    assert found["idd"] == pytest.approx(2e-6, rel=1e-3)
+    assert found["out"] == pytest.approx(-0.003, rel=1e-3)
+
+
+def test_powered_down_fails_on_a_garbled_record(tmp_path):
+    write_powerdown(tmp_path, 2e-6, 0.0)
+    garble_line(tmp_path / "pd.txt", 50)
+    with pytest.raises(MeasureError, match="not numeric"):
+        bench.powered_down(tmp_path)
 
 
 def test_fit_fails_on_a_missing_run(tmp_path):
