@@ -5,7 +5,7 @@
 * Every input is AC-coupled through 1 nF and biased from VQ through 1 MOhm,
 * and every capacitor starts at 0 V. X and Y are full-scale in-phase
 * carriers. The record runs 2 ms, and its last carrier period is the
-* settled output.
+* settled output. The precharge's enable is saved for its duration.
 .include ../cells/godquar.spice
 
 .param vdd=1.8  hi=0  yamp=0.2  fsig=50k
@@ -48,9 +48,9 @@ cadc     out    0      2p
 .control
 set wr_vecnames
 set wr_singlescale
-save v(out) v(vcm) v(vq) v(xp) v(xn) v(yp) v(yn) v(vdd)
+save v(out) v(vcm) v(vq) v(xp) v(xn) v(yp) v(yn) v(vdd) v(xdut.xpre.en)
 tran 200n 2m 0 200n uic
-wrdata startnet.txt v(out) v(vcm) v(vq) v(xp) v(xn) v(yp) v(yn) v(vdd)
+wrdata startnet.txt v(out) v(vcm) v(vq) v(xp) v(xn) v(yp) v(yn) v(vdd) v(xdut.xpre.en)
 rusage time
 .endc
 .end

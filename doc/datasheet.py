@@ -296,6 +296,35 @@ def characteristics(s1, s2):
         characteristic("Start-up clamp drive", "CMG − (A + B)/2, full-scale carrier, both ranges", "mV",
                        {**over("clamp_off_lo"), **{f"{c} hi": v for c, v in over("clamp_off_hi").items()}},
                        "≤ 250 (own)", x, "S1, S2"),
+        characteristic("Start-up through the input network", "1 nF / 1 MΩ inputs from 0 V, 10 µs ramp, to 4 mV, "
+                       "both ranges", "µs",
+                       {**over("startnet_lo"), **{f"{c} hi": v for c, v in over("startnet_hi").items()}},
+                       "≤ 1000 (own)", x, "S1, S2"),
+        characteristic("Supply current, power-down", "PD high, 750 to 800 µs after it rises", "µA", over("pd_supply"),
+                       "≤ 1 at tt, ≤ 3 (own)", x, "S1, S2"),
+        characteristic("IREF pin in power-down", "less its running voltage", "mV", over("pd_iref"), "≤ 0 (own)",
+                       x, "S1, S2"),
+        characteristic("VQ in power-down", "against running VQ, same range, both ranges", "mV",
+                       {**over("pd_vq_lo"), **{f"{c} hi": v for c, v in over("pd_vq_hi").items()}},
+                       "≤ 15 (own)", x, "S1, S2"),
+        characteristic("Wake-up", "PD falls, 1 nF / 1 MΩ inputs, full-scale carrier, to 4 mV, both ranges", "µs",
+                       {**over("wake_lo"), **{f"{c} hi": v for c, v in over("wake_hi").items()}},
+                       "≤ 100 (own)", x, "S1, S2"),
+        characteristic("Wake-up after a range change", "as above, RNG changed in power-down", "µs",
+                       {**over("wake_rng_lo"), **{f"{c} hi": v for c, v in over("wake_rng_hi").items()}},
+                       "≤ 100 (own)", x, "S1, S2"),
+        characteristic("RNG and PD rising threshold", "slow sweep, 10 kΩ source", "V",
+                       {**both_runs("ctlpins", "rng_rise_v"),
+                        **{f"{c} PD": v for c, v in both_runs("ctlpins", "pd_rise_v").items()}}, "", x, "S1, S2"),
+        characteristic("RNG and PD falling threshold", "slow sweep, 10 kΩ source", "V",
+                       {**both_runs("ctlpins", "rng_fall_v"),
+                        **{f"{c} PD": v for c, v in both_runs("ctlpins", "pd_fall_v").items()}}, "", x, "S1, S2"),
+        characteristic("Supply current over pin levels", "RNG or PD swept 0 to VDD and back", "µA",
+                       {**over("rng_pin_supply"), **{f"{c} PD": v for c, v in over("pd_pin_supply").items()}},
+                       "≤ 55 (own)", x, "S1, S2"),
+        characteristic("Output over pin levels", "RNG or PD swept, distance from either level, of 400 mV", "%",
+                       {**over("rng_pin_output"), **{f"{c} PD": v for c, v in over("pd_pin_output").items()}},
+                       "≤ 1 (own)", x, "S1, S2"),
         characteristic("Output swing above VCM", "1.62 V", "mV", over("swing_up"), "≥ 500 (own)", x, "S1, S2"),
         characteristic("Output swing below VCM", "1.62 V", "mV", over("swing_down"), "≥ 500 (own)", x, "S1, S2"),
         characteristic("Zero-input output", "input common mode VQ ± 50 mV, both ranges", "mV",
@@ -457,6 +486,29 @@ def fields():
     found["overload_settle_most"] = number(max(overload), 3)
     for n in (3, 5, 7):
         found[f"h{n}_tt"] = number(figure("D1", "harmonics", "tt", f"h{n}_db"))
+
+    # ---- start-up, power-down and control pins
+    def spread_of(names):
+        values = [value for table in (s1, s2) for name in names for values in row(table, name).values()
+                  for value in values]
+        return min(values), max(values)
+
+    precharge = channel_figure("startnet", "precharge_us", crossings).values()
+    found["precharge_least"], found["precharge_most"] = number(min(precharge)), number(max(precharge))
+    found["startnet_least"], found["startnet_most"] = map(number, spread_of(("startnet_lo", "startnet_hi")))
+    found["pd_supply_tt"] = number(max(row(s1, "pd_supply_tt")["tt"]), 2)
+    found["pd_supply_most"] = number(spread_of(("pd_supply",))[1], 2)
+    found["pd_vq_most"] = number(spread_of(("pd_vq_lo", "pd_vq_hi"))[1], 2)
+    found["wake_least"], found["wake_most"] = map(number, spread_of(("wake_lo", "wake_hi")))
+    found["wake_rng_most"] = number(spread_of(("wake_rng_lo", "wake_rng_hi"))[1])
+    rises = {pin: channel_figure("ctlpins", f"{pin}_rise_v", crossings) for pin in ("rng", "pd")}
+    falls = {pin: channel_figure("ctlpins", f"{pin}_fall_v", crossings) for pin in ("rng", "pd")}
+    found["pin_fall_least"] = number(min(min(values.values()) for values in falls.values()), 3)
+    found["pin_rise_most"] = number(max(max(values.values()) for values in rises.values()), 3)
+    found["pin_hysteresis_least"] = number(1e3 * min(rises[pin][corner] - falls[pin][corner]
+                                                     for pin in rises for corner in rises[pin]))
+    found["pin_supply_most"] = number(spread_of(("rng_pin_supply", "pd_pin_supply"))[1])
+    found["pin_output_most"] = number(spread_of(("rng_pin_output", "pd_pin_output"))[1], 2)
     return found
 
 

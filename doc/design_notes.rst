@@ -693,3 +693,94 @@ crosses over near 0.83 MHz and its margin falls to 38.6° at tt and slow_cold
 (``signoff sim signoff/godquar.toml stability``, scratch copy of the load), so
 cmfb_phase_margin catches it. The string-length fault was rebased on the new load
 and still moves fitted_gain_lo_tt.
+
+40. Precharge of the coupled inputs
+-----------------------------------
+
+Through the recommended network (1 nF coupling and 1 MΩ to VQ on each input) the
+coupling capacitors start empty and charge from VQ, which can source only the
+replica's 2.5 uA. The demodulated output settled within 4 mV 2.9 to 3.6 ms after a
+10 us supply ramp at the locked and crossing corners (startnet testbench on the
+channel of a452ecc, 6 ms record, scratch worktree). A precharge that shorts the pins
+to a buffered VQ, or a follower on each pin, also shorts the carrier: the startup
+row, whose sources follow VQ through 10 kΩ, would read the whole precharge as
+settling, and a switch that opens while the carrier runs leaves each capacitor
+holding the carrier's phase of that moment, 14 to 28 mV at the pins with ideal
+switches opened at 300 us. The precharge (``cells/godquar_pre.spice``) therefore
+moves only the common mode of each input pair. A loop senses the mean of XP and XN
+(and of YP and YN) against VQ and drives equal currents, up to 10 uA, into both
+pins, so the signal passes while the capacitors charge, and a timer ends it 350 to
+620 us after power-up (scratch copy of the startup testbench with the enable saved,
+every locked and crossing corner). The output now settles 181 to 299 us after the
+ramp (startnet).
+
+41. Width bins in mirrors
+-------------------------
+
+The precharge's first mirrors took 20 um outputs from 4 um diodes. At tt the pfet
+output carried 12 % less and the nfet output 10 % more than five times the diode
+current (scratch testbench of the bare mirrors at 0.86 V), so the loop sank 1.6 uA
+at balance and held the pins' common mode 105 mV low. Outputs built from five units
+of the diode's width bring the balance current to 0.05 uA, a few millivolts at the
+pins. The keeper sink of the bias block met the same effect: a single 0.5/12 device
+read 22 % low against the 5/12 reference at tt, while nine reference units in series
+give 0.1 uA within 2 % at every corner. The keeper copies the replica at one tenth of
+its W/L with chains of segments near the replica's widths, because one tenth of each
+width fell into the narrow bins and held VQ 6 to 13 mV high in power-down.
+
+42. A 0.42/20 nfet at ss
+------------------------
+
+Every operating point failed at ss, 0 C once the timer took its bias from a 0.42/20
+sink, and also for that device alone between IREF and a 1 V source. The control
+pins' input stage met the same device, whose ss model returns NaN at zero drain
+voltage. Four 1/20 devices in series replace it in the timer, and the input stage
+uses L = 15.
+
+43. Start-up clamp in power-down
+--------------------------------
+
+The first power-down drew 11.8 uA at tt (powerdown testbench, scratch replica
+without the keeper). The load's start-up clamp, a pfet from CMG to VSS gated by the
+centre tap, conducted 7.2 uA, because CMG is held at VDD in power-down while the
+nodes and the centre tap discharge. A series switch on the clamp, open in
+power-down, brings the supply to 0.48 uA at tt with the keeper.
+
+44. CMFB margin behind the input network
+----------------------------------------
+
+The stability testbench drove X and Y about an ideal copy of VQ. The CMFB loop moves
+VG through the core's triode devices, VG moves VQ, and that copy returned it to the
+inputs. With the keeper sharing VQ the CMFB margin at tt fell from 56.2° to 52.0°,
+and with the inputs about a copy of VQ filtered as the network filters it the margin
+read 44.8° at tt and 41.1° at slow_cold (scratch copy of the testbench, 800 kΩ in
+the CMFB pairs). The testbench now filters its copy of VQ. The CMFB pairs' source
+resistors went from 800 kΩ to 1.6 MΩ, which lowers the crossover from about 480 to
+390 kHz and gives 47.2° at ss, 1.98 V, 0 C and 48.8° at slow_cold (stability, every
+locked and crossing corner). It costs loop gain: linearity_hi at slow_cold rises
+from 1.41 % to 1.88 % and the nodes' common mode swings by up to 66 mV in hi, against
+2 % and 75 mV. With 1.2 MΩ the margin was 44.1° and with 1.4 MΩ 45.7° at ss,
+1.98 V, 0 C.
+
+45. Hysteresis in a DC sweep
+----------------------------
+
+A DC sweep of RNG through the input stage showed a false 30 uA and thresholds that
+moved between points. signoff runs ngspice in its hsa compatibility mode, in which
+each DC point is solved afresh instead of from the previous one. The control pin
+testbench therefore sweeps each pin with a 2 ms ramp up and down, which shows the
+hysteresis.
+
+46. Keeper and range change in power-down
+-----------------------------------------
+
+The keeper sets its own voltage within 2.9 mV of the running VQ of either range, but
+it drives the input network's 4 nF through about 1 MΩ of its own, so after RNG
+changes in power-down VQ moves towards the new range with about 5 ms. After 400 us
+it was still 16 to 20 mV from the new range's running VQ (powerdown, changed run).
+The inputs then start about 20 mV off, which the channel carries without leaving the
+4 mV band: the wake-up after a range change settles as fast as the plain one
+(wake_rng_lo, wake_rng_hi). While VG recovers at wake-up, the replica's VQ branch
+lifts VQ for about 10 us, which moves the inputs by 5 to 8 mV and decays with the
+network's 1 ms. Holding VG in power-down or a buffered keeper would remove both, at
+more current or area.

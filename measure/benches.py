@@ -489,13 +489,17 @@ def _steady_end(time, output, name):
 
 def startnet(folder):
     """Settling of the demodulated output after the supply ramp, from empty coupling capacitors."""
-    columns = ["time", "v(out)", "v(vcm)", "v(vq)", "v(xp)", "v(xn)", "v(yp)", "v(yn)", "v(vdd)"]
+    columns = ["time", "v(out)", "v(vcm)", "v(vq)", "v(xp)", "v(xn)", "v(yp)", "v(yn)", "v(vdd)", "v(xdut.xpre.en)"]
     table = read(Path(folder) / "startnet.txt", columns)
     time, output, supply = table["time"], _output(table), table["v(vdd)"]
     powered = np.nonzero(supply >= 0.999 * np.max(supply))[0]
     if np.max(supply) <= 0 or powered[0] == 0:
         raise MeasureError("startnet.txt holds no supply ramp from 0 V")
     ramp_end = time[powered[0]]
+    enable = table["v(xdut.xpre.en)"]
+    _, released = figures.edges(time, enable, 0.5 * np.max(enable))
+    if released.size != 1 or released[0] < ramp_end:
+        raise MeasureError(f"the precharge must end once after the supply ramp; its enable falls {released.size} times")
     steady, final = _steady_end(time, output, "startnet.txt")
     period = 1 / CARRIER
     settle, settled = figures.demodulated_settling(time, output - steady, ramp_end, time[-1] - period, period / 2,
@@ -504,6 +508,7 @@ def startnet(folder):
     pins = {name: figures.mean(time, 0.5 * (table[f"v({name}p)"] + table[f"v({name}n)"]) - table["v(vq)"],
                                probe - period / 2, probe + period / 2) for name in ("x", "y")}
     return {"settle_us": 1e6 * settle, "settle_bound": 0 if settled else 1, "final_mv": 1e3 * final,
+            "precharge_us": 1e6 * (released[0] - ramp_end),
             "pins_cm_x_mv": 1e3 * pins["x"], "pins_cm_y_mv": 1e3 * pins["y"]}
 
 
@@ -536,22 +541,28 @@ def _powerdown_run(path):
 def powerdown(folder):
     """Supply, IREF and VQ in power-down, and the wake-up, in the same range and after a range change.
 
-    VQ in power-down is compared with its running level before the power-down
-    in the same range. After a range change the keeper drives the input
-    network's 4 nF through about 1 MOhm of its own, so VQ is still on its way
-    when PD falls. Its distance from the new range's running VQ, taken at the
-    record's end, is printed, and the wake-up after the change is judged.
+    VQ in power-down is taken from operating points, because the input
+    network's 1 nF capacitors hold VQ for milliseconds in a transient: the
+    keeper drives them through about 1 MOhm of its own. The transients' own VQ
+    shifts are printed too: before and during the power-down in the same range,
+    and, after a range change, against the new range's running VQ at the
+    record's end.
     """
-    same = _powerdown_run(Path(folder) / "same.txt")
-    changed = _powerdown_run(Path(folder) / "changed.txt")
+    folder = Path(folder)
+    running = read(folder / "op_running.txt", ["v(vq)", "v(iref)"])
+    down = read(folder / "op_down.txt", ["v(vq)", "v(iref)"])
+    same = _powerdown_run(folder / "same.txt")
+    changed = _powerdown_run(folder / "changed.txt")
     vq_same = same["vq"] - same["running_vq"]
     vq_changed = changed["vq"] - changed["final_vq"]
+    vq_kept = down["v(vq)"][0] - running["v(vq)"][0]
     return {"pd_idd_ua": 1e6 * max(same["idd"], changed["idd"]),
             "running_idd_ua": 1e6 * same["running_idd"],
             "pd_iref_rise_mv": 1e3 * max(same["iref"] - same["running_iref"], changed["iref"] - changed["running_iref"]),
             "running_iref_mv": 1e3 * same["running_iref"],
             "pd_vq_same_mv": 1e3 * vq_same, "pd_vq_changed_mv": 1e3 * vq_changed,
-            "pd_vq_mv": 1e3 * abs(vq_same),
+            "pd_vq_kept_mv": 1e3 * vq_kept, "pd_vq_mv": 1e3 * abs(vq_kept),
+            "pd_iref_op_rise_mv": 1e3 * (down["v(iref)"][0] - running["v(iref)"][0]),
             "pd_out_mv": 1e3 * max(same["out"], changed["out"], key=abs),
             "wake_us": 1e6 * same["settle"], "wake_bound": 0 if same["settled"] else 1,
             "wake_rng_us": 1e6 * changed["settle"], "wake_rng_bound": 0 if changed["settled"] else 1,

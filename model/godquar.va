@@ -37,7 +37,7 @@ module godquar_channel(VDD, VSS, XP, XN, YP, YN, VQ, RNG, PD, IREF, VCM, OUT);
     parameter real idd_lo = 45.8e-6 from [0:inf);   // supply current, lo, A
     parameter real idd_hi = 45.8e-6 from [0:inf);   // supply current, hi, A
     parameter real idd_pd = 0.5e-6  from [0:inf);   // supply current in power-down, A
-    parameter real rpull  = 1.2e6   from (0:inf);   // pull-down of RNG and PD, ohm
+    parameter real rpull  = 1.5e6   from (0:inf);   // pull-down of RNG and PD, ohm
     parameter real rq     = 100e3   from (0:inf);   // VQ output resistance, ohm
     parameter real rcm    = 200e3   from (0:inf);   // feedback divider, VCM to OUT, ohm
     parameter real rout   = 100     from (0:inf);   // closed-loop output resistance, ohm

@@ -573,15 +573,19 @@ def test_electrode_fails_on_a_missing_or_garbled_file(tmp_path):
 
 # ---- start-up through the input network ----------------------------------------
 
-def write_startnet(folder, lag, step=0.1, ramp=10e-6, sign=1):
+def write_startnet(folder, lag, step=0.1, ramp=10e-6, sign=1, pulses=((10e-6, 400e-6),)):
     time = np.arange(0, 2e-3 + 1e-9, 0.2e-6)
+    enable = np.zeros(time.size)
+    for start, stop in pulses:
+        enable += 1.8 * ((time >= start) & (time < stop))
     supply = 1.8 * np.clip(time / ramp, 0, 1) if ramp else 1.8 + 0 * time
     carrier = 0.1 * np.sin(2 * np.pi * 100e3 * time)
     output = sign * (0.2 - step * np.exp(-np.clip(time - ramp, 0, None) / lag)) + carrier
     pins = 0.86 - 0.05 * np.exp(-time / 200e-6)
     write(folder / "startnet.txt", {"time": time, "v(out)": 0.9 + output, "v(vcm)": 0.9 + 0 * time,
                                     "v(vq)": 0.86 + 0 * time, "v(xp)": pins + 0.05, "v(xn)": pins - 0.05,
-                                    "v(yp)": pins + 0.1, "v(yn)": pins - 0.1, "v(vdd)": supply})
+                                    "v(yp)": pins + 0.1, "v(yn)": pins - 0.1, "v(vdd)": supply,
+                                    "v(xdut.xpre.en)": enable})
 
 
 @pytest.mark.parametrize("lag", [100e-6, 50e-6])
@@ -595,6 +599,13 @@ def test_startnet_settling_from_the_ramp(tmp_path, lag):
     assert found["settle_bound"] == 0
     assert found["final_mv"] == pytest.approx(200, abs=0.01)
     assert found["pins_cm_x_mv"] == pytest.approx(-50 * np.exp(-1010e-6 / 200e-6), abs=0.01)
+    assert found["precharge_us"] == pytest.approx(390, abs=0.3)
+
+
+def test_startnet_needs_one_end_of_the_precharge(tmp_path):
+    write_startnet(tmp_path, 100e-6, pulses=((10e-6, 300e-6), (350e-6, 600e-6)))
+    with pytest.raises(MeasureError, match="precharge"):
+        benches.startnet(tmp_path)
 
 
 def test_startnet_keeps_the_sign(tmp_path):
@@ -633,9 +644,15 @@ def write_powerdown(path, lag, pd_current, vq_shift, final_vq=0.86, pd_edges=((1
                  "i(vdd)": -np.where(powered_down, pd_current, 47e-6)})
 
 
+def write_powerdown_points(folder, running=0.862, down=0.871):
+    write(folder / "op_running.txt", {"v(vq)": [running, running], "v(iref)": [0.667, 0.667]})
+    write(folder / "op_down.txt", {"v(vq)": [down, down], "v(iref)": [0.665, 0.665]})
+
+
 @pytest.mark.parametrize("same, changed", [((20e-6, 0.5e-6, 0.004), (10e-6, 0.2e-6, -0.012)),
                                            ((10e-6, 0.2e-6, -0.012), (20e-6, 0.5e-6, 0.004))])
 def test_powerdown_takes_the_worse_run(tmp_path, same, changed):
+    write_powerdown_points(tmp_path)
     write_powerdown(tmp_path / "same.txt", *same)
     write_powerdown(tmp_path / "changed.txt", *changed)
     found = benches.powerdown(tmp_path)
@@ -643,8 +660,10 @@ def test_powerdown_takes_the_worse_run(tmp_path, same, changed):
     assert found["running_idd_ua"] == pytest.approx(47, rel=1e-3)
     assert found["pd_iref_rise_mv"] == pytest.approx(-7, abs=1e-3)
     assert found["pd_vq_same_mv"] == pytest.approx(1e3 * same[2], abs=1e-3)
-    assert found["pd_vq_mv"] == pytest.approx(1e3 * abs(same[2]), abs=1e-3)
+    assert found["pd_vq_same_mv"] == pytest.approx(1e3 * same[2], abs=1e-3)
     assert found["pd_vq_changed_mv"] == pytest.approx(1e3 * changed[2], abs=1e-3)
+    assert found["pd_vq_mv"] == pytest.approx(9, abs=1e-6)
+    assert found["pd_iref_op_rise_mv"] == pytest.approx(-2, abs=1e-6)
     assert found["pd_out_mv"] == pytest.approx(0, abs=1e-6)
     # The 200 mV gap closes with the lag, read as the mean over 10 us at its centre.
     def expected(lag):
@@ -656,13 +675,25 @@ def test_powerdown_takes_the_worse_run(tmp_path, same, changed):
     assert found["wake_return_mv"] == pytest.approx(0, abs=0.01)
 
 
+@pytest.mark.parametrize("running, down", [(0.862, 0.850), (0.850, 0.862)])
+def test_powerdown_reads_the_kept_vq_in_both_directions(tmp_path, running, down):
+    write_powerdown_points(tmp_path, running, down)
+    write_powerdown(tmp_path / "same.txt", 10e-6, 0.2e-6, 0.0)
+    write_powerdown(tmp_path / "changed.txt", 10e-6, 0.2e-6, 0.0)
+    found = benches.powerdown(tmp_path)
+    assert found["pd_vq_mv"] == pytest.approx(12, abs=1e-6)
+    assert found["pd_vq_kept_mv"] == pytest.approx(1e3 * (down - running), abs=1e-6)
+
+
 def test_powerdown_compares_vq_after_a_range_change_with_the_new_range(tmp_path):
+    write_powerdown_points(tmp_path)
     write_powerdown(tmp_path / "same.txt", 10e-6, 0.2e-6, 0.0)
     write_powerdown(tmp_path / "changed.txt", 10e-6, 0.2e-6, 0.009, final_vq=0.895)
     assert benches.powerdown(tmp_path)["pd_vq_changed_mv"] == pytest.approx(9, abs=1e-3)
 
 
 def test_powerdown_needs_one_power_down(tmp_path):
+    write_powerdown_points(tmp_path)
     write_powerdown(tmp_path / "same.txt", 10e-6, 0.2e-6, 0.0, pd_edges=((100e-6, 300e-6), (500e-6, 900e-6)))
     write_powerdown(tmp_path / "changed.txt", 10e-6, 0.2e-6, 0.0)
     with pytest.raises(MeasureError, match="PD must rise once"):
@@ -670,6 +701,7 @@ def test_powerdown_needs_one_power_down(tmp_path):
 
 
 def test_powerdown_needs_both_runs(tmp_path):
+    write_powerdown_points(tmp_path)
     write_powerdown(tmp_path / "same.txt", 10e-6, 0.2e-6, 0.0)
     with pytest.raises(MeasureError, match="no such file"):
         benches.powerdown(tmp_path)

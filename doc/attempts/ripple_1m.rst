@@ -102,7 +102,9 @@ stage and the 80/18 mirror, attempts 6 to 8 the class-AB stage of the design not
      - 12.15
      - 400
 
-Attempt 4 is the only one to meet the rows, because the smaller mirror moves its
+Attempts 3, 4 and 8 each have a record of their own (Godquar supply ripple at 1 MHz,
+attempts 3, 4 and 8), which the rows name as their attempts. Attempt 4 is the only
+one to meet the rows, because the smaller mirror moves its
 pole up by about four times and the replica then cancels the Miller current to
 higher frequencies. It loses the gain margin at 0.3 pF and the bandwidth row, and a
 quarter of the mirror area would double the mirror's share of the offset, which
