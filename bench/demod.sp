@@ -11,6 +11,8 @@
 .include ../cells/godquar_load.spice
 .include ../cells/godquar_amp.spice
 .include ../cells/godquar_bias.spice
+.include ../cells/godquar_ctl.spice
+.include ../cells/godquar_pre.spice
 .include drive.spice
 
 .param vdd=1.8  hi=0  xdc=0  ydc=0  xac=0  yamp=0.2  fsig=50k

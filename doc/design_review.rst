@@ -363,3 +363,79 @@ run signoff/godquar_crossings.toml``, core extracted, unless named.
      - bandwidth (bandwidth_load at 2.5 pF), kickback (kickback_load at 2.5 pF),
        stability (amp_pm_load, amp_gm_load at 0.3 to 5 pF), every corner and
        crossing
+
+6. Power-down, control pins and start-up
+----------------------------------------
+
+Findings 20 and 23 come from the review of the plan for power-down, findings 26 and
+28 from the second review of the signed-off channel, and the last finding from the
+power-down work itself. The table gives each finding with the testbench or run that
+now covers it. The figures after the fix come from ``signoff run
+signoff/godquar.toml`` and ``signoff run signoff/godquar_crossings.toml``, core
+extracted, unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A bias block that stops sinking IREF in power-down leaves the pin to the
+       reference, which charges it to its rail, and the same net drives the
+       uncascoded auxiliary sink, which would then draw tens of microamperes.
+     - Serious
+     - The reference diode keeps sinking IREF in power-down, with its cascode
+       bypassed, so the pin sits just below its running voltage. Every sink that
+       is off in power-down hangs on a gate line that a switch holds at VSS, the
+       auxiliary sink among them. The keeper's sink stays on the pin. The supply
+       in power-down is at most PD_TT uA at tt and PD_MOST uA at any corner.
+     - powerdown (pd_supply_tt, pd_supply, pd_iref), every corner and crossing,
+       and the planted fault of an auxiliary sink left on the pin
+   * - 23
+     - A keeper that ignores RNG cannot sit within 30 mV of both ranges' VQ, and one
+       30 mV off leaves the inputs up to 64 mV from the new VQ at wake-up after a
+       range change.
+     - Serious
+     - The keeper is a copy of the replica at a tenth of its current, with its own
+       VG diode switched by RNG, fed from a sink of the always-on reference
+       (design note 41). It holds VQ within VQ_MOST mV of the running VQ of the
+       same range. Through the network it moves VQ to a new range with about 5 ms,
+       and the wake-up after a range change settles within WAKE_RNG_MOST us
+       (design note 46).
+     - powerdown (pd_vq_lo, pd_vq_hi, wake_rng_lo, wake_rng_hi), every corner and
+       crossing
+   * - 26
+     - Through the recommended network the output settled 4.2 to 5.0 ms after power-up
+       and looked like data for most of that time, because the coupling capacitors
+       charged from VQ through 1 MΩ.
+     - Serious
+     - A precharge drives the common mode of each input pair to VQ with up to 10 uA a
+       pin for PRE_LEAST to PRE_MOST us, leaving the signal untouched (design note
+       40). The output settles STARTNET_LEAST to STARTNET_MOST us after the ramp,
+       against 2.9 to 3.6 ms on the channel of a452ecc by the same testbench. The
+       datasheet states data valid 1 ms after power-up.
+     - startnet (startnet_lo, startnet_hi), every corner and crossing
+   * - 28
+     - RNG was decoded at two thresholds, so OUT read neither range at some levels
+       and the supply reached 88 uA near 1 V, and an open pin had no default.
+     - Moderate
+     - RNG and PD each pass through one Schmitt trigger, whose output drives every
+       switch of its function, with a 1.5 MΩ pull-down. Over a slow sweep the supply
+       stays at or below PIN_SUPPLY uA and OUT within PIN_OUTPUT % of full scale of
+       one of its values. The same sweep of RNG on the channel of a452ecc read up to
+       89.0 uA (fast_hot).
+     - ctlpins (rng_pin_supply, rng_pin_output, pd_pin_supply, pd_pin_output),
+       every corner and crossing
+   * - own
+     - The stability testbench drove the inputs about an ideal copy of VQ, through
+       which the CMFB loop's own movement of VG returned to the inputs. Behind the
+       input network the CMFB margin was 44.8° at tt and 41.1° at slow_cold.
+     - Serious
+     - The testbench filters its copy of VQ as the network does, and the CMFB
+       pairs' source resistors went from 800 kΩ to 1.6 MΩ. The margin is at least
+       CMFB_MOST°, for linearity_hi of LIN_HI % at slow_cold (design note 44).
+     - stability (cmfb_phase_margin), every corner and crossing

@@ -9,7 +9,10 @@ channel runs from 1.62 to 1.98 V over 0 to 70 C.
 
 ## 1. Block diagram
 
-The five leaf cells and the nets between them are shown below.
+The five leaf cells of the signal path and its references, and the nets between
+them, are shown below. Two more leaf cells sit beside them: one input stage for each
+control pin (`cells/godquar_ctl.spice`, used for RNG and PD), and the power-on
+precharge of the coupled inputs (`cells/godquar_pre.spice`).
 
 ```
  XP XN YP YN                          RNG
@@ -218,9 +221,10 @@ The ports of the top cell `godquar` (`cells/godquar.spice`) are listed below.
 | VDD, VSS | supply | 1.62 to 1.98 V, and ground |
 | XP, XN | input | X, differential, common mode within ±50 mV of VQ. Full scale ±100 mV (lo) or ±200 mV (hi) |
 | YP, YN | input | Y, differential, common mode within ±50 mV of VQ. Full scale ±200 mV |
-| VQ | output | Input common-mode reference, about 0.86 V at tt, with an output resistance of 97 to 115 kΩ. It must carry no DC current |
-| RNG | input | Range select, CMOS level. Low selects lo, high selects hi |
-| IREF | input | 1 uA bias reference current, sunk by the channel |
+| VQ | output | Input common-mode reference, about 0.86 V at tt, with an output resistance of 97 to 115 kΩ. It must carry no DC current. In power-down a keeper holds it, with about 1 MΩ |
+| RNG | input | Range select, CMOS level. Low selects lo, high selects hi. A Schmitt trigger with a 1.5 MΩ pull-down, so an open pin selects lo |
+| PD | input | Power-down, CMOS level. High powers down. A Schmitt trigger with a 1.5 MΩ pull-down, so an open pin runs the channel |
+| IREF | input | 1 uA bias reference current, sunk by the channel in operation and in power-down |
 | VCM | input | Output mid-scale reference from the ADC, 0.85 to 0.925 V. It returns the feedback divider current through 200 kΩ from the amplifier |
 | OUT | output | VCM + G·(XP − XN)·(YP − YN), G = 20 /V (lo) or 10 /V (hi) at tt, ±400 mV full scale, measured against the VCM pin. It reaches the pin through 50 kΩ and drives no DC load. The bandwidth row and a 2 us acquisition hold with up to 2.5 pF on OUT, and the amplifier stays stable from 0.3 to 5 pF. A 2 pF sampling capacitor reset to either rail settles to 0.4 mV within 1.64 us (kickback, both channel runs of section 2, core extracted) |
 
@@ -309,12 +313,50 @@ from a sign-off row.
 
 ### 5.4 Start-up
 
-OUT settles within 4 mV 38 to 47 us after a 10 us supply ramp at the locked corners
+With the inputs driven from sources that already sit at VQ, OUT settles within 4 mV
+@STARTUP_LEAST@ to @STARTUP_MOST@ us after a 10 us supply ramp at the locked corners
 and at the crossings (startup). It does not stay inside the ADC's range while it
 does. OUT rises past its final value as A and B recover, up to 1.83 V at fast_hot,
 1.77 V at tt and 1.95 V at ss, 1.98 V, 0 C, between 22 and 38 us (startup.txt of
-the two channel runs). The ADC must ignore OUT for 100 us after
-power-up.
+the two channel runs before the precharge was added).
+
+Through the recommended network the four coupling capacitors start empty. The
+precharge then drives the common mode of each input pair to VQ, with equal currents
+of up to 10 uA into both pins, for @PRE_LEAST@ to @PRE_MOST@ us after the ramp, and
+turns itself off. The signal passes while it runs, so the demodulated output settles
+within 4 mV @STARTNET_LEAST@ to @STARTNET_MOST@ us after the ramp in both ranges at
+every locked and crossing corner (startnet). Data is valid 1 ms after power-up, and
+the ADC must ignore OUT until then. Without the precharge the same testbench read
+2.9 to 3.6 ms (channel of a452ecc, scratch worktree).
+
+### 5.5 Power-down
+
+PD high turns every bias branch off through switches on bias gates only, holds the
+amplifier's output gates off so that OUT rests at VCM through the feedback divider,
+and leaves the reference diode sinking IREF, so that the pin stays at or below its
+running voltage (pd_iref) and the reference's 1 uA keeps flowing, from the
+reference and not from VDD. A keeper, a copy of the replica at a tenth of its
+current fed from a sink of that diode, holds VQ within @VQ_MOST@ mV of its running
+value in the same range (pd_vq_lo, pd_vq_hi, from operating points). The supply in
+power-down is @PD_TT@ uA at tt and at most @PD_MOST@ uA at any corner (pd_supply_tt,
+pd_supply, 750 to 800 us after PD rises). After PD falls the demodulated output
+settles within 4 mV in @WAKE_LEAST@ to @WAKE_MOST@ us through the network with a
+full-scale carrier, and in at most @WAKE_RNG_MOST@ us when RNG changed during
+power-down (wake_lo, wake_hi, wake_rng_lo, wake_rng_hi). The keeper drives the
+network's 4 nF through about 1 MΩ of its own, so after RNG changes in power-down VQ
+reaches the new range's value with about 5 ms; the inputs then start about 20 mV
+off, which the wake-up rows include.
+
+### 5.6 Control pins
+
+RNG and PD each pass through a Schmitt trigger whose output drives every switch of
+its function, so the channel is in one range or the other, and running or down, at
+every pin level. The thresholds lie between @PIN_FALL@ V falling and @PIN_RISE@ V
+rising over the corners. Over a slow sweep of either pin from 0 to VDD and back, the
+supply stays at or below @PIN_SUPPLY@ uA and OUT within @PIN_OUTPUT@ % of full scale
+of one of its two values, away from the 50 us (RNG) or 100 us (PD) after each
+switching (ctlpins). The same sweep of RNG on the channel of a452ecc read up to
+89.0 uA at fast_hot, with OUT between the ranges over part of the sweep.
 
 ## 6. Tools
 
