@@ -11,7 +11,7 @@ xmnref    XREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1
 
 * ---- power-down --------------------------------------------------------
 * The reference diode keeps sinking IREF in power-down, so the pin stays at
-* its running voltage and the keeper's sink still has a reference. The
+* its running voltage and the keeper's sink has a reference. The
 * bypass carries the reference current once VCN has collapsed. Every sink
 * that is off in power-down hangs on IRG, which a pass switch joins to IREF
 * in operation and a second switch holds at VSS in power-down.
@@ -34,9 +34,11 @@ xmciba    IBA    VCN    XIBA   VSS    sky130_fd_pr__nfet_01v8  w=10   l=1   nf=1
 xmniba    XIBA   IRG    VSS    VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1 ad=1.45  as=1.45  pd=10.6  ps=10.6
 
 * ---- keeper sink -----------------------------------------------------
-* Always on. Nine reference units in series give 0.1 uA within 2 % at every
-* corner, where a single 0.5/12 device read 22 % low at tt from its width bin.
-xmnibk1   IBK    IREF   XIBK1  VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1 ad=1.45  as=1.45  pd=10.6  ps=10.6
+* On in power-down only. Nine reference units in series give 0.1 uA within
+* 2 % at every corner, where a single 0.5/12 device read 22 % low at tt
+* from its width bin.
+xmibkon   IBK    PD     XIBK0  VSS    sky130_fd_pr__nfet_01v8  w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmnibk1   XIBK0  IREF   XIBK1  VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1 ad=1.45  as=1.45  pd=10.6  ps=10.6
 xmnibk2   XIBK1  IREF   XIBK2  VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1 ad=1.45  as=1.45  pd=10.6  ps=10.6
 xmnibk3   XIBK2  IREF   XIBK3  VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1 ad=1.45  as=1.45  pd=10.6  ps=10.6
 xmnibk4   XIBK3  IREF   XIBK4  VSS    sky130_fd_pr__nfet_01v8  w=5   l=12   nf=1 ad=1.45  as=1.45  pd=10.6  ps=10.6

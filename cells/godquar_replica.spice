@@ -67,10 +67,14 @@ xn7   VG   PD   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1  l=1    nf=1  ad=0.29  as
 
 * ---- common-mode keeper ---------------------------------------------
 * A copy of the replica at one tenth of every current, fed from IBK, which
-* stays on in power-down. It holds VQ while the replica is off and shares
-* VQ at the same current density while it runs. Each copy keeps one tenth
-* of the W/L at a width near the replica's. Devices of one tenth the width
-* fall in narrow bins of the kit and held VQ 6 to 13 mV high.
+* the bias block sinks in power-down only. It holds VQ while the replica is
+* off. While the channel runs, IBK and the keeper's VG are held at their
+* rails, so the keeper draws nothing and its stack nothing from VQ. Each
+* copy keeps one tenth of the W/L at a width near the replica's. Devices of
+* one tenth the width fall in narrow bins of the kit and held VQ 6 to 13 mV
+* high.
+xkoff IBK  PD   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xkgof VGK  PDB  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1  l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * keeper input diode
 xkp1  IBK  IBK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=6  l=20  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58

@@ -509,6 +509,8 @@ def fields():
                                                      for pin in rises for corner in rises[pin]))
     found["pin_supply_most"] = number(spread_of(("rng_pin_supply", "pd_pin_supply"))[1])
     found["pin_output_most"] = number(spread_of(("rng_pin_output", "pd_pin_output"))[1], 2)
+    found["pd_idd_tt"] = number(figure("S1", "model", "tt", "pd_idd_ua", "command.log"), 2)
+    found["pd_idd_model_tt"] = number(figure("S1", "model", "tt", "pd_idd_model_ua", "command.log"), 2)
     return found
 
 

@@ -47,7 +47,7 @@ the input common mode moves away from VQ. The core's common-mode current also
 carries the x² and y² terms at twice the carrier. A 20 pF capacitor on the string's
 centre tap returns that current through the string halves, and the CMFB amplifier
 senses A and B against VCM with one pair each, so the nodes' common mode moves by
-less than 40 mV over the carrier cycle. The amplifier senses the lo taps (A, B) or
+at most @NODE_CM@ mV over the carrier cycle. The amplifier senses the lo taps (A, B) or
 the hi taps (HA, HB) at its gates, with RNG steering only its tail currents, and gives
 OUT = VCM + 2·(tap difference). Its output stage runs in class AB through a floating
 control between the two output gates, so it sinks as well as it sources, and it
@@ -372,8 +372,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands
 
 Both channel configurations take their cells and testbenches from
 `bench/godquar_channel.toml`. `signoff/godquar.toml` adds the locked corners and
-rows, the project's own rows, the model bench (`bench/godquar_model.toml`) and two
-planted circuit faults, and
+rows, the project's own rows, the model bench (`bench/godquar_model.toml`) and three
+planted circuit faults (two in the load, found by the CMFB margin and the model's gain,
+and a bias branch left on in power-down, found by the power-down supply row), and
 `signoff/godquar_core.toml` signs off the drawn core with a planted layout fault.
 `signoff/godquar_crossings.toml` holds the same limits under the same row names at
 the crossing corners listed below.
