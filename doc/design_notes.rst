@@ -709,9 +709,9 @@ holding the carrier's phase of that moment, 14 to 28 mV at the pins with ideal
 switches opened at 300 us. The precharge (``cells/godquar_pre.spice``) therefore
 moves only the common mode of each input pair. A loop senses the mean of XP and XN
 (and of YP and YN) against VQ and drives equal currents, up to 10 uA, into both
-pins, so the signal passes while the capacitors charge, and a timer ends it 350 to
-620 us after power-up (scratch copy of the startup testbench with the enable saved,
-every locked and crossing corner). The output now settles 181 to 299 us after the
+pins, so the signal passes while the capacitors charge, and a timer ends it 342 to
+610 us after the supply ramp (startnet, precharge_us,
+every locked and crossing corner). The output now settles 180 to 299 us after the
 ramp (startnet).
 
 41. Width bins in mirrors
@@ -754,9 +754,10 @@ VG through the core's triode devices, VG moves VQ, and that copy returned it to 
 inputs. With the keeper sharing VQ the CMFB margin at tt fell from 56.2° to 52.0°,
 and with the inputs about a copy of VQ filtered as the network filters it the margin
 read 44.8° at tt and 41.1° at slow_cold (scratch copy of the testbench, 800 kΩ in
-the CMFB pairs). The testbench now filters its copy of VQ. The CMFB pairs' source
+the CMFB pairs). The keeper now runs in power-down only, so it no longer shares VQ
+in operation. The testbench now filters its copy of VQ. The CMFB pairs' source
 resistors went from 800 kΩ to 1.6 MΩ, which lowers the crossover from about 480 to
-390 kHz and gives 47.2° at ss, 1.98 V, 0 C and 48.8° at slow_cold (stability, every
+390 kHz and gives 47.3° at ss, 1.98 V, 0 C and 48.9° at slow_cold (stability, every
 locked and crossing corner). It costs loop gain: linearity_hi at slow_cold rises
 from 1.41 % to 1.88 % and the nodes' common mode swings by up to 66 mV in hi, against
 2 % and 75 mV. With 1.2 MΩ the margin was 44.1° and with 1.4 MΩ 45.7° at ss,
@@ -774,7 +775,13 @@ hysteresis.
 46. Keeper and range change in power-down
 -----------------------------------------
 
-The keeper sets its own voltage within 2.9 mV of the running VQ of either range, but
+The first keeper ran in both modes and shared VQ with the replica at the same
+current density. It added 0.44 uA to the running supply and moved the CMFB margin of
+the unfiltered stability testbench (note 44). It now runs in power-down only: the
+bias block's keeper sink has a series switch closed by PD, and while the channel runs
+the keeper's input and its VG are held at their rails. The running supply is back to
+46.7 uA at tt. The keeper sets its own voltage within 2.9 mV of the running VQ of
+either range (scratch operating points of the replica alone), but
 it drives the input network's 4 nF through about 1 MΩ of its own, so after RNG
 changes in power-down VQ moves towards the new range with about 5 ms. After 400 us
 it was still 16 to 20 mV from the new range's running VQ (powerdown, changed run).

@@ -392,7 +392,7 @@ extracted, unless named.
        bypassed, so the pin sits just below its running voltage. Every sink that
        is off in power-down hangs on a gate line that a switch holds at VSS, the
        auxiliary sink among them. The keeper's sink stays on the pin. The supply
-       in power-down is at most PD_TT uA at tt and PD_MOST uA at any corner.
+       in power-down is at most 0.48 uA at tt and 0.66 uA at any corner.
      - powerdown (pd_supply_tt, pd_supply, pd_iref), every corner and crossing,
        and the planted fault of an auxiliary sink left on the pin
    * - 23
@@ -402,9 +402,9 @@ extracted, unless named.
      - Serious
      - The keeper is a copy of the replica at a tenth of its current, with its own
        VG diode switched by RNG, fed from a sink of the always-on reference
-       (design note 41). It holds VQ within VQ_MOST mV of the running VQ of the
+       (design note 41). It holds VQ within 6.4 mV of the running VQ of the
        same range. Through the network it moves VQ to a new range with about 5 ms,
-       and the wake-up after a range change settles within WAKE_RNG_MOST us
+       and the wake-up after a range change settles within 33.3 us
        (design note 46).
      - powerdown (pd_vq_lo, pd_vq_hi, wake_rng_lo, wake_rng_hi), every corner and
        crossing
@@ -414,8 +414,8 @@ extracted, unless named.
        charged from VQ through 1 MΩ.
      - Serious
      - A precharge drives the common mode of each input pair to VQ with up to 10 uA a
-       pin for PRE_LEAST to PRE_MOST us, leaving the signal untouched (design note
-       40). The output settles STARTNET_LEAST to STARTNET_MOST us after the ramp,
+       pin for 342 to 610 us, leaving the signal untouched (design note
+       40). The output settles 180 to 299 us after the ramp,
        against 2.9 to 3.6 ms on the channel of a452ecc by the same testbench. The
        datasheet states data valid 1 ms after power-up.
      - startnet (startnet_lo, startnet_hi), every corner and crossing
@@ -425,7 +425,7 @@ extracted, unless named.
      - Moderate
      - RNG and PD each pass through one Schmitt trigger, whose output drives every
        switch of its function, with a 1.5 MΩ pull-down. Over a slow sweep the supply
-       stays at or below PIN_SUPPLY uA and OUT within PIN_OUTPUT % of full scale of
+       stays at or below 50.1 uA and OUT within 0.1 % of full scale of
        one of its values. The same sweep of RNG on the channel of a452ecc read up to
        89.0 uA (fast_hot).
      - ctlpins (rng_pin_supply, rng_pin_output, pd_pin_supply, pd_pin_output),
@@ -437,5 +437,5 @@ extracted, unless named.
      - Serious
      - The testbench filters its copy of VQ as the network does, and the CMFB
        pairs' source resistors went from 800 kΩ to 1.6 MΩ. The margin is at least
-       CMFB_MOST°, for linearity_hi of LIN_HI % at slow_cold (design note 44).
+       47.3°, for linearity_hi of 1.88 % at slow_cold (design note 44).
      - stability (cmfb_phase_margin), every corner and crossing
