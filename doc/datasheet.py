@@ -81,9 +81,14 @@ def row(values, name, corners=None):
     return found
 
 
+def extremes_of(tables, names):
+    """The least and greatest figure of the named rows over every corner of every run."""
+    values = [value for table in tables for name in names for values in row(table, name).values() for value in values]
+    return min(values), max(values)
+
+
 def least_of(tables, names):
-    """The least figure of the named rows over every corner of every run."""
-    return min(value for table in tables for name in names for values in row(table, name).values() for value in values)
+    return extremes_of(tables, names)[0]
 
 
 def fitted_card(corner):
@@ -213,6 +218,16 @@ def characteristics(s1, s2):
     def least_at_tt(name):
         return min(over(name)["tt"])
 
+    def joined(first, second, label):
+        """Two sets of figures as one, the second's corners marked with label."""
+        return {**first, **{f"{corner} {label}": value for corner, value in second.items()}}
+
+    def ranges(name):
+        return joined(over(f"{name}_lo"), over(f"{name}_hi"), "hi")
+
+    def pins(name):
+        return joined(over(f"rng_{name}"), over(f"pd_{name}"), "PD")
+
     offset, feedthrough = samples("offset_mv"), samples("feedthrough_pct")
     feed_mean, feed_sigma = plots.spread(feedthrough)
 
@@ -288,47 +303,45 @@ def characteristics(s1, s2):
         characteristic("Electrode common mode, hi", "X common mode ±50 mV at 50 Hz, of 400 mV", "%",
                        over("electrode_cm_hi"), "≤ 1 (own)", x, "S1, S2"),
         characteristic("Electrode common-mode step", "50 mV on X, both ranges, to 4 mV", "µs",
-                       {**over("electrode_step_lo"), **{f"{c} hi": v for c, v in over("electrode_step_hi").items()}},
+                       ranges("electrode_step"),
                        "≤ 100 (own)", x, "S1, S2"),
         characteristic("Node common mode", "largest excursion from VCM, full-scale carrier, both ranges", "mV",
-                       {**over("node_cm_lo"), **{f"{c} hi": v for c, v in over("node_cm_hi").items()}},
+                       ranges("node_cm"),
                        "≤ 75 (own)", x, "S1, S2"),
         characteristic("Start-up clamp drive", "CMG − (A + B)/2, full-scale carrier, both ranges", "mV",
-                       {**over("clamp_off_lo"), **{f"{c} hi": v for c, v in over("clamp_off_hi").items()}},
+                       ranges("clamp_off"),
                        "≤ 250 (own)", x, "S1, S2"),
         characteristic("Start-up through the input network", "1 nF / 1 MΩ inputs from 0 V, 10 µs ramp, to 4 mV, "
                        "both ranges", "µs",
-                       {**over("startnet_lo"), **{f"{c} hi": v for c, v in over("startnet_hi").items()}},
+                       ranges("startnet"),
                        "≤ 1000 (own)", x, "S1, S2"),
         characteristic("Supply current, power-down", "PD high, 750 to 800 µs after it rises", "µA", over("pd_supply"),
                        "≤ 1 at tt, ≤ 3 (own)", x, "S1, S2"),
         characteristic("IREF pin in power-down", "less its running voltage", "mV", over("pd_iref"), "≤ 0 (own)",
                        x, "S1, S2"),
         characteristic("VQ in power-down", "against running VQ, same range, both ranges", "mV",
-                       {**over("pd_vq_lo"), **{f"{c} hi": v for c, v in over("pd_vq_hi").items()}},
+                       ranges("pd_vq"),
                        "≤ 15 (own)", x, "S1, S2"),
         characteristic("Wake-up", "PD falls, 1 nF / 1 MΩ inputs, full-scale carrier, to 4 mV, both ranges", "µs",
-                       {**over("wake_lo"), **{f"{c} hi": v for c, v in over("wake_hi").items()}},
+                       ranges("wake"),
                        "≤ 100 (own)", x, "S1, S2"),
         characteristic("Wake-up after a range change", "as above, RNG changed in power-down", "µs",
-                       {**over("wake_rng_lo"), **{f"{c} hi": v for c, v in over("wake_rng_hi").items()}},
+                       ranges("wake_rng"),
                        "≤ 100 (own)", x, "S1, S2"),
         characteristic("RNG and PD rising threshold", "slow sweep, 10 kΩ source", "V",
-                       {**both_runs("ctlpins", "rng_rise_v"),
-                        **{f"{c} PD": v for c, v in both_runs("ctlpins", "pd_rise_v").items()}}, "", x, "S1, S2"),
+                       joined(both_runs("ctlpins", "rng_rise_v"), both_runs("ctlpins", "pd_rise_v"), "PD"), "", x, "S1, S2"),
         characteristic("RNG and PD falling threshold", "slow sweep, 10 kΩ source", "V",
-                       {**both_runs("ctlpins", "rng_fall_v"),
-                        **{f"{c} PD": v for c, v in both_runs("ctlpins", "pd_fall_v").items()}}, "", x, "S1, S2"),
+                       joined(both_runs("ctlpins", "rng_fall_v"), both_runs("ctlpins", "pd_fall_v"), "PD"), "", x, "S1, S2"),
         characteristic("Supply current over pin levels", "RNG or PD swept 0 to VDD and back", "µA",
-                       {**over("rng_pin_supply"), **{f"{c} PD": v for c, v in over("pd_pin_supply").items()}},
+                       pins("pin_supply"),
                        "≤ 55 (own)", x, "S1, S2"),
         characteristic("Output over pin levels", "RNG or PD swept, distance from either level, of 400 mV", "%",
-                       {**over("rng_pin_output"), **{f"{c} PD": v for c, v in over("pd_pin_output").items()}},
+                       pins("pin_output"),
                        "≤ 1 (own)", x, "S1, S2"),
         characteristic("Output swing above VCM", "1.62 V", "mV", over("swing_up"), "≥ 500 (own)", x, "S1, S2"),
         characteristic("Output swing below VCM", "1.62 V", "mV", over("swing_down"), "≥ 500 (own)", x, "S1, S2"),
         characteristic("Zero-input output", "input common mode VQ ± 50 mV, both ranges", "mV",
-                       {**over("cm_zero_lo"), **{f"{c} hi": v for c, v in over("cm_zero_hi").items()}},
+                       ranges("cm_zero"),
                        "≤ 4 (own)", x, "S1, S2"),
     ]
     header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"]
@@ -488,27 +501,25 @@ def fields():
         found[f"h{n}_tt"] = number(figure("D1", "harmonics", "tt", f"h{n}_db"))
 
     # ---- start-up, power-down and control pins
-    def spread_of(names):
-        values = [value for table in (s1, s2) for name in names for values in row(table, name).values()
-                  for value in values]
-        return min(values), max(values)
+    def spread(*names):
+        return extremes_of((s1, s2), names)
 
     precharge = channel_figure("startnet", "precharge_us", crossings).values()
     found["precharge_least"], found["precharge_most"] = number(min(precharge)), number(max(precharge))
-    found["startnet_least"], found["startnet_most"] = map(number, spread_of(("startnet_lo", "startnet_hi")))
+    found["startnet_least"], found["startnet_most"] = map(number, spread("startnet_lo", "startnet_hi"))
     found["pd_supply_tt"] = number(max(row(s1, "pd_supply_tt")["tt"]), 2)
-    found["pd_supply_most"] = number(spread_of(("pd_supply",))[1], 2)
-    found["pd_vq_most"] = number(spread_of(("pd_vq_lo", "pd_vq_hi"))[1], 2)
-    found["wake_least"], found["wake_most"] = map(number, spread_of(("wake_lo", "wake_hi")))
-    found["wake_rng_most"] = number(spread_of(("wake_rng_lo", "wake_rng_hi"))[1])
+    found["pd_supply_most"] = number(spread("pd_supply")[1], 2)
+    found["pd_vq_most"] = number(spread("pd_vq_lo", "pd_vq_hi")[1], 2)
+    found["wake_least"], found["wake_most"] = map(number, spread("wake_lo", "wake_hi"))
+    found["wake_rng_most"] = number(spread("wake_rng_lo", "wake_rng_hi")[1])
     rises = {pin: channel_figure("ctlpins", f"{pin}_rise_v", crossings) for pin in ("rng", "pd")}
     falls = {pin: channel_figure("ctlpins", f"{pin}_fall_v", crossings) for pin in ("rng", "pd")}
     found["pin_fall_least"] = number(min(min(values.values()) for values in falls.values()), 3)
     found["pin_rise_most"] = number(max(max(values.values()) for values in rises.values()), 3)
     found["pin_hysteresis_least"] = number(1e3 * min(rises[pin][corner] - falls[pin][corner]
                                                      for pin in rises for corner in rises[pin]))
-    found["pin_supply_most"] = number(spread_of(("rng_pin_supply", "pd_pin_supply"))[1])
-    found["pin_output_most"] = number(spread_of(("rng_pin_output", "pd_pin_output"))[1], 2)
+    found["pin_supply_most"] = number(spread("rng_pin_supply", "pd_pin_supply")[1])
+    found["pin_output_most"] = number(spread("rng_pin_output", "pd_pin_output")[1], 2)
     found["pd_idd_tt"] = number(figure("S1", "model", "tt", "pd_idd_ua", "command.log"), 2)
     found["pd_idd_model_tt"] = number(figure("S1", "model", "tt", "pd_idd_model_ua", "command.log"), 2)
     return found

@@ -10,7 +10,9 @@ quote come from `signoff run` of signoff/godquar.toml and
 signoff/godquar_crossings.toml, with the core extracted from its layout and the
 other blocks from their schematics. Figures of single devices or blocks alone, and
 of variants named as scratch netlists, come from testbenches that are not part of
-the project.
+the project. In notes 40 to 46 the channel testbenches simulate the core from its
+extraction and the other blocks from their schematics, and the final figures come
+from ``make datasheet`` (``signoff run`` of both channel configurations).
 
 1. Core output sign
 -------------------
@@ -712,7 +714,11 @@ moves only the common mode of each input pair. A loop senses the mean of XP and 
 pins, so the signal passes while the capacitors charge, and a timer ends it 342 to
 610 us after the supply ramp (startnet, precharge_us,
 every locked and crossing corner). The output now settles 180 to 299 us after the
-ramp (startnet).
+ramp (startnet). The timer's first charge device, 1/4 um against a 4/4 um diode,
+ended the precharge at 110 us at tt instead of about 400 us: at 1.8 V of drain
+voltage its drain-induced barrier lowering gave three times its share of the diode
+current (scratch copy of the startup testbench with the timer node saved). It is
+now 1/16 um.
 
 41. Width bins in mirrors
 -------------------------

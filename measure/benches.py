@@ -46,7 +46,8 @@ KICKBACK_LEAD = 10e-9
 ELECTRODE_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
 ELECTRODE_GRID = 0.2e-6
 ELECTRODE_STEP = 0.025
-# The reference must repeat from one carrier period to the next within this.
+# A steady end of a record must repeat from one carrier period to the next
+# within this.
 ELECTRODE_REPEAT = 1e-3
 STARTNET_TOLERANCE = 0.01 * figures.FULL_SCALE_OUT
 STARTNET_GRID = 0.2e-6
@@ -410,21 +411,28 @@ def kickback(folder):
     return found
 
 
+def _steady_end(time, output, name):
+    """The output's last carrier period, repeated, and its mean. A record that ends still moving raises."""
+    period = 1 / CARRIER
+    end = time[-1]
+    _, tail = figures.periodic_settling(time, output, period, end - 5 * period, end, ELECTRODE_TOLERANCE)
+    if tail > ELECTRODE_REPEAT:
+        raise MeasureError(f"{name} still changes by {1e3 * tail:.3g} mV from one carrier period to the next at its end")
+    return figures.repeat_period(time, output, period, end, time), figures.mean(time, output, end - period, end)
+
+
 def _quiet_reference(folder):
     """The run with no common mode as a function of time, its last period repeated past its end."""
     quiet = read(Path(folder) / "quiet.txt", ["time", "v(out)", "v(vcm)"])
     time, output = quiet["time"], _output(quiet)
-    period = 1 / CARRIER
+    _, final = _steady_end(time, output, "quiet.txt")
     end = time[-1]
-    _, tail = figures.periodic_settling(time, output, period, end - 4 * period, end, ELECTRODE_TOLERANCE)
-    if tail > ELECTRODE_REPEAT:
-        raise MeasureError(f"quiet.txt still changes by {1e3 * tail:.3g} mV from one carrier period to the next at its end")
 
     def reference(moments):
-        repeated = figures.repeat_period(time, output, period, end, moments)
+        repeated = figures.repeat_period(time, output, 1 / CARRIER, end, moments)
         return np.where(moments <= end, np.interp(moments, time, output), repeated)
 
-    return reference, figures.mean(time, output, end - period, end)
+    return reference, final
 
 
 def _deviation(table, reference):
@@ -475,16 +483,6 @@ def electrode(folder):
         found[f"step_{name}_shape_mv"] = 1e3 * np.max(np.abs(error[time >= time[-1] - 1 / CARRIER]))
     found["step_settle_us"] = max(found["step_down_us"], found["step_up_us"])
     return found
-
-
-def _steady_end(time, output, name):
-    """The output's last carrier period, repeated, and its mean. A record that ends still moving raises."""
-    period = 1 / CARRIER
-    end = time[-1]
-    _, tail = figures.periodic_settling(time, output, period, end - 5 * period, end, ELECTRODE_TOLERANCE)
-    if tail > ELECTRODE_REPEAT:
-        raise MeasureError(f"{name} still changes by {1e3 * tail:.3g} mV from one carrier period to the next at its end")
-    return figures.repeat_period(time, output, period, end, time), figures.mean(time, output, end - period, end)
 
 
 def startnet(folder):
