@@ -17,17 +17,18 @@ SIM       := sim/godquar_sim.toml
 OSDI      := build/model/godquar.osdi
 
 # ---- process corner to signoff corner ---------------------------------------
-corner_tt                 := tt
-corner_ss                 := slow_cold
-corner_ff                 := fast_hot
-corner_slow_cold_high_vdd := slow_cold_high_vdd
-corner_fast_hot_low_vdd   := fast_hot_low_vdd
-corner_slow_cold_low_rc   := slow_cold_low_rc
-corner_fast_hot_high_rc   := fast_hot_high_rc
-corner_sf_cold_low_vdd    := sf_cold_low_vdd
-corner_fs_hot_high_vdd    := fs_hot_high_vdd
-range_lo                  := 0
-range_hi                  := 1
+corner_tt                         := tt
+corner_ss                         := slow_cold
+corner_ff                         := fast_hot
+corner_slow_cold_high_vdd         := slow_cold_high_vdd
+corner_fast_hot_low_vdd           := fast_hot_low_vdd
+corner_slow_cold_low_rc           := slow_cold_low_rc
+corner_fast_hot_high_rc           := fast_hot_high_rc
+corner_fast_cold_low_vdd_high_rc  := fast_cold_low_vdd_high_rc
+corner_sf_cold_low_vdd            := sf_cold_low_vdd
+corner_fs_hot_high_vdd            := fs_hot_high_vdd
+range_lo                          := 0
+range_hi                          := 1
 
 .PHONY: condition sim mc test layout extract pex-sim corners model datasheet
 
