@@ -3,18 +3,19 @@
 * ============================================================================
 * X and Y are set as differential voltages on xd and yd, then split about a
 * buffered copy of VQ, so that the sources draw no DC current from VQ.
-* cmoffset moves the input common mode of X and Y away from VQ, and
-* xharmonic sets the frequency of X as a multiple of that of Y.
+* cmoffset moves the input common mode of X and Y away from VQ, vcmref
+* sets the ADC's VCM source, and xharmonic sets the frequency of X as a
+* multiple of that of Y.
 
 * ---- references ------------------------------------------------------------
-vcmsrc   vcms   0      0.9
+vcmsrc   vcms   0      {vcmref}
 rvcm     vcms   vcm    10k
 vrngsrc  rngs   0      {hi*vdd}
 rrng     rngs   rng    10k
 vpd      pd     0      {pdon*vdd}
 
 * ---- X and Y about VQ ------------------------------------------------------
-.param cmoffset=0  xharmonic=1  pdon=0
+.param cmoffset=0  xharmonic=1  pdon=0  vcmref=0.9
 eqbuf    vqb    0      vq     0      1
 vcmoff   vqc    vqb    dc {cmoffset}
 vx       xd     0      dc {xdc} ac {xac} sin({xdc} {xamp} {xharmonic*fsig})

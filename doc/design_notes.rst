@@ -10,7 +10,7 @@ quote come from `signoff run` of signoff/godquar.toml and
 signoff/godquar_crossings.toml, with the core extracted from its layout and the
 other blocks from their schematics. Figures of single devices or blocks alone, and
 of variants named as scratch netlists, come from testbenches that are not part of
-the project. In notes 40 to 46 the channel testbenches simulate the core from its
+the project. In notes 40 to 47 the channel testbenches simulate the core from its
 extraction and the other blocks from their schematics, and the final figures come
 from ``make datasheet`` (``signoff run`` of both channel configurations).
 
@@ -797,3 +797,19 @@ The inputs then start about 20 mV off, which the channel carries without leaving
 lifts VQ for about 10 us, which moves the inputs by 5 to 8 mV and decays with the
 network's 1 ms. Holding VG in power-down or a buffered keeper would remove both, at
 more current or area.
+
+47. Nodes' common mode at the hi-range grid corners
+---------------------------------------------------
+
+At ff, 1.62 V, 0 C with high passives the hi-range linearity error read 2.73 %
+(dcgrid). A node at the bottom of the hi range, 0.67 V, left the sink under its CMFB
+sense device 0.07 V, so the centre tap rose by up to 70 mV at the grid corners and
+the high node's load source left saturation. The sense devices are now
+nfet_01v8_lvt at W/L 1, which leaves each sink at least 0.12 V. Their lower gates
+put the pairs' VCM-side devices, whose drains sit at CMG, in triode at sf, 1.62 V,
+0 C, so the trims went from W/L 2 to W/L 4 at the same area, which lifts CMG by
+about 45 mV, and the centring copy from W/L 1 to W/L 2. The wider trims move
+offset_120 from −6.1 to +6.4 mV to −6.4 to +6.6 mV. linearity_hi reads 1.56 % at
+that corner (``make datasheet``), and at most 1.56 % over 36 corners of tt, ss, ff,
+sf and fs silicon at 1.62 and 1.98 V and 0 and 70 C, with the passives both ways for
+tt, ss and ff (a scratch configuration of the dcgrid testbench, core extracted).

@@ -138,3 +138,11 @@ there. The lo range reads 7.9 dB at fast_hot, and among the crossings lo reads
 6.6 dB and hi 10.3 dB at sf, 1.62 V, 0 C (``signoff run signoff/godquar.toml`` and
 ``signoff run signoff/godquar_crossings.toml``, core extracted). The missed rows stay
 in signoff/pending and carry out_of_reach with attempts 3, 4 and 8 above.
+
+5. After the CMFB sense change
+------------------------------
+
+With the CMFB sense devices and trims of design note 47 the lo range reads 9.9 dB at
+fast_hot, and among the crossings lo reads 8.9 dB and hi 10.8 dB at sf, 1.62 V, 0 C
+(``make datasheet``, core extracted). The hi range still meets 15 dB at the locked
+corners.

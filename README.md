@@ -47,7 +47,7 @@ the input common mode moves away from VQ. The core's common-mode current also
 carries the x² and y² terms at twice the carrier. A 20 pF capacitor on the string's
 centre tap returns that current through the string halves, and the CMFB amplifier
 senses A and B against VCM with one pair each, so the nodes' common mode moves by
-at most 66 mV over the carrier cycle. The amplifier senses the lo taps (A, B) or
+at most 52 mV over the carrier cycle. The amplifier senses the lo taps (A, B) or
 the hi taps (HA, HB) at its gates, with RNG steering only its tail currents, and gives
 OUT = VCM + 2·(tap difference). Its output stage runs in class AB through a floating
 control between the two output gates, so it sinks as well as it sources, and it
@@ -65,21 +65,21 @@ tt, with the extracted core.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| range_ratio | 1.90 to 2.10 | 1.973 | 1.972 (slow_cold) |
+| range_ratio | 1.90 to 2.10 | 1.974 | 1.971 (slow_cold) |
 | linearity_lo | ≤ 2 % | 0.12 % | 0.33 % (slow_cold) |
-| linearity_hi | ≤ 2 % | 0.36 % | 1.88 % (slow_cold) |
-| bandwidth | ≥ 400 kHz | 651 kHz | 493 kHz (slow_cold) |
-| feedthrough | ≤ 7.94 % | 0.35 % (mean + 3σ) | tt only |
-| offset | ±10 mV | −4.1 to +5.4 mV (mean ± 3σ) | tt only |
+| linearity_hi | ≤ 2 % | 0.36 % | 1.10 % (slow_cold) |
+| bandwidth | ≥ 400 kHz | 643 kHz | 487 kHz (slow_cold) |
+| feedthrough | ≤ 7.94 % | 0.36 % (mean + 3σ) | tt only |
+| offset | ±10 mV | −4.6 to +4.9 mV (mean ± 3σ) | tt only |
 | supply_current | ≤ 50 uA | 46.7 uA | tt only |
-| function_tt | 180 to 220 mV | 200.9 mV | tt only |
-| function | 130 to 270 mV | 200.9 mV | 147.7 mV (fast_hot), 252.3 mV (slow_cold) |
-| amp_phase_margin | ≥ 55° | 68.7° | 61.7° (fast_hot) |
-| cmfb_phase_margin | ≥ 45° | 55.3° | 48.9° (slow_cold) |
-| startup | ≤ 100 us | 47.3 us | 47.7 us (fast_hot) |
-| model_gain | ±3 % | 0.080 % | 0.108 % (slow_cold) |
-| noise (stretch) | ≤ 150 nV/√Hz | 395 nV/√Hz, missed, out of reach | tt only |
-| sfdr (stretch) | ≥ 50 dB | 59.4 dB (model) | 54.6 dB (slow_cold, model) |
+| function_tt | 180 to 220 mV | 199.9 mV | tt only |
+| function | 130 to 270 mV | 199.9 mV | 147.2 mV (fast_hot), 250.9 mV (slow_cold) |
+| amp_phase_margin | ≥ 55° | 68.8° | 61.7° (fast_hot) |
+| cmfb_phase_margin | ≥ 45° | 62.7° | 53.4° (slow_cold) |
+| startup | ≤ 100 us | 46.8 us | 46.8 us (tt) |
+| model_gain | ±3 % | 0.109 % | 0.141 % (slow_cold) |
+| noise (stretch) | ≤ 150 nV/√Hz | 396 nV/√Hz, missed, out of reach | tt only |
+| sfdr (stretch) | ≥ 50 dB | 58.7 dB (model) | 54.2 dB (slow_cold, model) |
 
 The project adds rows of its own, listed in the next table from the same run. The
 trim floor is taken with zero input in lo and the input common mode 50 mV below VQ.
@@ -93,40 +93,40 @@ that the amplifier senses.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| function_hi (demod in hi) | 130 to 270 mV | 203.5 mV | 149.0 mV (fast_hot), 254.7 mV (slow_cold) |
-| node_headroom_hi (lowest of A, B in hi demod) | ≥ 550 mV | 734 mV | 719 mV (slow_cold) |
-| node_cm_lo, node_cm_hi (nodes' common mode from VCM over the carrier cycle) | ≤ 75 mV | 53.5 mV, 52.1 mV | 54.7 mV, 66.0 mV (slow_cold) |
-| clamp_off_lo, clamp_off_hi (CMG − (A + B)/2, the start-up clamp's drive) | ≤ 250 mV | −0.19 V | 0.06 V (fast_hot) |
-| trim_range_cold (trim current at hi grid corners, 0 C) | ≤ 4 uA | 1.01 uA | 1.03 uA (slow_cold) |
+| function_hi (demod in hi) | 130 to 270 mV | 202.6 mV | 148.4 mV (fast_hot), 254.3 mV (slow_cold) |
+| node_headroom_hi (lowest of A, B in hi demod) | ≥ 550 mV | 717 mV | 673 mV (slow_cold) |
+| node_cm_lo, node_cm_hi (nodes' common mode from VCM over the carrier cycle) | ≤ 75 mV | 44.4 mV, 41.9 mV | 47.2 mV, 45.1 mV (slow_cold) |
+| clamp_off_lo, clamp_off_hi (CMG − (A + B)/2, the start-up clamp's drive) | ≤ 250 mV | −0.15 V | 0.11 V (fast_hot) |
+| trim_range_cold (trim current at hi grid corners, 0 C) | ≤ 4 uA | 1.01 uA | 1.04 uA (slow_cold) |
 | trim_floor (trim current, mean − 3σ) | ≥ 0.2 uA | 0.35 uA | tt only |
 | cm_zero_lo, cm_zero_hi (zero-input output) | ≤ 4 mV | 0.07 mV | 0.15 mV (slow_cold) |
-| cm_fs_shift_lo (full-scale shift) | ≤ 20 mV | 2.0 mV | 5.2 mV (slow_cold) |
-| cm_fs_shift_hi (full-scale shift) | ≤ 20 mV | 4.4 mV | 8.0 mV (slow_cold) |
-| rng_settle (range change, to 4 mV) | ≤ 50 us | 5.8 us | 8.5 us (slow_cold) |
-| rng_settle_overload (range change, X at the hi full scale) | ≤ 50 us | 9.9 us | 9.9 us (tt) |
-| electrode_cm_lo, electrode_cm_hi (X common mode ±50 mV at 50 Hz, of full scale) | ≤ 1 % | 0.18 %, 0.47 % | 0.27 %, 0.65 % (slow_cold) |
+| cm_fs_shift_lo (full-scale shift) | ≤ 20 mV | 2.6 mV | 4.2 mV (slow_cold) |
+| cm_fs_shift_hi (full-scale shift) | ≤ 20 mV | 4.8 mV | 6.1 mV (slow_cold) |
+| rng_settle (range change, to 4 mV) | ≤ 50 us | 5.8 us | 8.2 us (slow_cold) |
+| rng_settle_overload (range change, X at the hi full scale) | ≤ 50 us | 9.6 us | 9.6 us (tt) |
+| electrode_cm_lo, electrode_cm_hi (X common mode ±50 mV at 50 Hz, of full scale) | ≤ 1 % | 0.22 %, 0.50 % | 0.27 % (fast_hot), 0.63 % (slow_cold) |
 | electrode_step_lo, electrode_step_hi (50 mV common-mode step on X, to 4 mV) | ≤ 100 us | 0 us | 0 us (never outside) |
-| swing_up, swing_down (OUT about VCM, 1.62 V) | ≥ 500 mV | 660 mV, 750 mV | 638 mV, 671 mV (fast_hot) |
-| swing_linearity (amplifier, ±500 mV, 1.62 V) | ≤ 1 mV | 0.48 mV | 0.67 mV (fast_hot) |
-| fitted_gain_lo_* (model gain, lo, each corner) | tt 19 to 21, slow_cold 24.0 to 26.6, fast_hot 14.0 to 15.5 /V | 20.12 /V | 25.39 /V (slow_cold), 14.78 /V (fast_hot) |
-| fitted_gain_hi_* (model gain, hi, each corner) | tt 9.5 to 10.5, slow_cold 12.3 to 13.6, fast_hot 7.1 to 7.8 /V | 10.25 /V | 12.99 /V (slow_cold), 7.48 /V (fast_hot) |
-| amp_pm_load (amplifier margin, 0.3, 2 and 5 pF) | ≥ 55° | 68.7° | 61.7° (fast_hot, 2 pF) |
-| amp_gm_load (amplifier gain margin, 0.3, 2 and 5 pF) | ≥ 10 dB | 12.5 dB | 11.6 dB (slow_cold, 0.3 pF) |
-| ripple_1m_lo (VDD to OUT − VCM at 1 MHz) | ≥ 15 dB | 11.4 dB, missed, out of reach | 10.0 dB (fast_hot) |
-| ripple_1m_hi (VDD to OUT − VCM at 1 MHz) | ≥ 15 dB | 20.6 dB | 17.5 dB (fast_hot) |
-| ripple_min_lo, ripple_min_hi (VDD to OUT − VCM, least to 10 MHz) | ≥ 3 dB | 10.0 dB, 12.6 dB | 8.7 dB, 12.2 dB (fast_hot) |
-| kickback (2 pF reset to either rail, 2 us acquisition) | ≤ 0.4 mV | 0.02 mV | 0.05 mV (slow_cold) |
-| bandwidth_load (bandwidth with 2.5 pF on OUT) | ≥ 400 kHz | 613 kHz | 470 kHz (slow_cold) |
-| kickback_load (2.5 pF reset to either rail) | ≤ 0.4 mV | 0.02 mV | 0.06 mV (slow_cold) |
-| offset_120 (offset, mean ± 3σ of 120 samples) | ±7 mV | −6.1 to +6.4 mV | tt only |
-| startnet_lo, startnet_hi (start-up through the input network, to 4 mV) | ≤ 1000 us | 228 us, 220 us | 299 us, 279 us (slow_cold) |
+| swing_up, swing_down (OUT about VCM, 1.62 V) | ≥ 500 mV | 667 mV, 819 mV | 653 mV, 672 mV (fast_hot) |
+| swing_linearity (amplifier, ±500 mV, 1.62 V) | ≤ 1 mV | 0.55 mV | 0.74 mV (fast_hot) |
+| fitted_gain_lo_* (model gain, lo, each corner) | tt 19 to 21, slow_cold 24.0 to 26.6, fast_hot 14.0 to 15.5 /V | 20.04 /V | 25.27 /V (slow_cold), 14.73 /V (fast_hot) |
+| fitted_gain_hi_* (model gain, hi, each corner) | tt 9.5 to 10.5, slow_cold 12.3 to 13.6, fast_hot 7.1 to 7.8 /V | 10.21 /V | 12.93 /V (slow_cold), 7.45 /V (fast_hot) |
+| amp_pm_load (amplifier margin, 0.3, 2 and 5 pF) | ≥ 55° | 68.8° | 61.7° (fast_hot, 2 pF) |
+| amp_gm_load (amplifier gain margin, 0.3, 2 and 5 pF) | ≥ 10 dB | 12.6 dB | 11.6 dB (slow_cold, 0.3 pF) |
+| ripple_1m_lo (VDD to OUT − VCM at 1 MHz) | ≥ 15 dB | 11.4 dB, missed, out of reach | 9.9 dB (fast_hot) |
+| ripple_1m_hi (VDD to OUT − VCM at 1 MHz) | ≥ 15 dB | 20.5 dB | 17.4 dB (fast_hot) |
+| ripple_min_lo, ripple_min_hi (VDD to OUT − VCM, least to 10 MHz) | ≥ 3 dB | 10.1 dB, 12.6 dB | 8.8 dB, 12.2 dB (fast_hot) |
+| kickback (2 pF reset to either rail, 2 us acquisition) | ≤ 0.4 mV | 0.03 mV | 0.07 mV (slow_cold) |
+| bandwidth_load (bandwidth with 2.5 pF on OUT) | ≥ 400 kHz | 606 kHz | 465 kHz (slow_cold) |
+| kickback_load (2.5 pF reset to either rail) | ≤ 0.4 mV | 0.03 mV | 0.08 mV (slow_cold) |
+| offset_120 (offset, mean ± 3σ of 120 samples) | ±7 mV | −6.4 to +6.6 mV | tt only |
+| startnet_lo, startnet_hi (start-up through the input network, to 4 mV) | ≤ 1000 us | 228 us, 220 us | 297 us, 280 us (slow_cold) |
 | rng_pin_supply, pd_pin_supply (supply over a slow sweep of RNG or PD) | ≤ 55 uA | 48.7 uA | 49.9 uA (fast_hot) |
-| rng_pin_output, pd_pin_output (OUT from either of its values over the sweep, of full scale) | ≤ 1 % | 0.09 %, 0.08 % | 0.10 % (fast_hot, slow_cold) |
+| rng_pin_output, pd_pin_output (OUT from either of its values over the sweep, of full scale) | ≤ 1 % | 0.10 %, 0.10 % | 0.10 % (tt) |
 | pd_supply_tt, pd_supply (supply in power-down) | ≤ 1 uA at tt, ≤ 3 uA | 0.48 uA | 0.64 uA (fast_hot) |
 | pd_iref (IREF in power-down less its running voltage) | ≤ 0 mV | −1.76 mV | −1.67 mV (fast_hot) |
 | pd_vq_lo, pd_vq_hi (VQ in power-down from its running value) | ≤ 15 mV | 0.9 mV, 3.4 mV | 1.5 mV (slow_cold), 5.7 mV (fast_hot) |
-| wake_lo, wake_hi (wake-up through the network, to 4 mV) | ≤ 100 us | 30.7 us, 33.9 us | 33.6 us (slow_cold), 33.9 us (tt) |
-| wake_rng_lo, wake_rng_hi (wake-up after RNG changed in power-down) | ≤ 100 us | 29.7 us, 32.5 us | 33.3 us (slow_cold), 33.3 us (fast_hot) |
+| wake_lo, wake_hi (wake-up through the network, to 4 mV) | ≤ 100 us | 30.8 us, 33.9 us | 32.7 us (slow_cold), 33.9 us (tt) |
+| wake_rng_lo, wake_rng_hi (wake-up after RNG changed in power-down) | ≤ 100 us | 29.8 us, 32.5 us | 32.4 us (slow_cold), 32.9 us (fast_hot) |
 
 The lo-range 1 MHz supply row is missed and stands in `signoff/pending`, marked out
 of reach with three of the eight attempts of `doc/attempts/ripple_1m.rst`, so the
@@ -135,26 +135,27 @@ the locked limits, with three attempts in `doc/attempts/noise.rst`. signoff stil
 prints it as a missed stretch row, and it stands in `signoff/pending` under the key
 noise_stretch.
 
-The run `signoff run signoff/godquar_crossings.toml` holds the same limits at the six
+The run `signoff run signoff/godquar_crossings.toml` holds the same limits at the seven
 crossing corners of section 6, where the supply or the passives move against the
 transistors, and every row but the two 1 MHz supply rows is met there. Those read
-8.0 dB (lo) and 10.5 dB (hi) at sf_cold_low_vdd, and are marked out of reach. The
-tightest other figures there are 47.3° of CMFB margin (slow_cold_high_vdd), 59.9° of
+8.9 dB (lo) and 10.8 dB (hi) at sf_cold_low_vdd, and are marked out of reach. The
+tightest other figures there are a hi-range linearity error of 1.56 %
+(fast_cold_low_vdd_high_rc), 54.7° of CMFB margin (slow_cold_high_vdd), 59.8° of
 amplifier margin (slow_cold_low_rc, 2 pF), 11.6 dB of gain margin
-(slow_cold_high_vdd, 0.3 pF), 452 kHz of bandwidth and 431 kHz with 2.5 pF
-(fast_hot_high_rc), a demodulated output of 147.5 to 252.8 mV, 48.3 uA of supply
-(fs_hot_high_vdd), a start-up of 50.8 us (fs_hot_high_vdd), a sample error of
-0.10 mV (0.16 mV with 2.5 pF, sf_cold_low_vdd), 0.59 % of common-mode deviation in hi
-(slow_cold_high_vdd), a clamp drive of 88 mV (fs_hot_high_vdd), where the clamp's
-threshold is 0.47 V, 0.66 uA in power-down (sf_cold_low_vdd), 6.4 mV of kept VQ
-(fs_hot_high_vdd, hi), a wake-up of 39.0 us (slow_cold_high_vdd, hi), a start-up
-through the network of 296 us and 50.1 uA over the control pins' sweep
-(fs_hot_high_vdd). Both runs
-are tabled corner by corner in `doc/corners.rst`.
+(slow_cold_high_vdd, 0.3 pF), 447 kHz of bandwidth and 426 kHz with 2.5 pF
+(fast_hot_high_rc), a demodulated output of 147.0 to 263.5 mV, 48.3 uA of supply
+(fs_hot_high_vdd), a start-up of 49.5 us (sf_cold_low_vdd), a sample error of
+0.10 mV (0.15 mV with 2.5 pF, sf_cold_low_vdd), 0.88 % of common-mode deviation in hi
+(fast_cold_low_vdd_high_rc), a clamp drive of 135 mV (fs_hot_high_vdd), where the
+clamp's threshold is 0.47 V, 0.66 uA in power-down (sf_cold_low_vdd), 6.4 mV of kept
+VQ (fs_hot_high_vdd, hi), a wake-up of 38.8 us (slow_cold_high_vdd, hi), a start-up
+through the network of 280 us (sf_cold_low_vdd, hi) and 50.2 uA over the control
+pins' sweep (fs_hot_high_vdd). Both runs are tabled corner by corner in
+`doc/corners.rst`.
 
 The drawn core (`signoff run signoff/godquar_core.toml`) passes DRC in both decks and
 LVS, covers 20,155 um² (344.7 by 58.5 um), and adds 52 fF to node A and 53 fF to node
-B. Its own row, the demodulated output with the extracted core, reads 200.7 mV at tt.
+B. Its own row, the demodulated output with the extracted core, reads 199.9 mV at tt.
 A layout of the core is shown in `doc/godquar_core_layout.png`.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical
@@ -163,16 +164,16 @@ written by `make datasheet` from the runs made in that target.
 
 The Verilog-A model (`model/godquar.va`) is fitted by the model bench to the
 transistors at each corner, with the core extracted. In the run above its
-demodulated output differs from the transistors' by 0.044 to 0.103 % at the locked
+demodulated output differs from the transistors' by 0.064 to 0.141 % at the locked
 corners, in both ranges. On a 20 ms demodulated record of a 1 kHz envelope on the
-50 kHz carrier it gives an SFDR of 54.5 dB or more (slow_cold). The fitted-gain rows hold the
+50 kHz carrier it gives an SFDR of 54.2 dB or more (slow_cold). The fitted-gain rows hold the
 model's gain at each corner within 5 % of its characterised value (at tt, of the
 design gain), so that a change of the load or the core moves a figure of the model.
 
 The stretch noise row is missed and marked out of reach in the locked limits: the
 core and load noise fall only as the square root of their current, so 150 nV/√Hz
-would need about six times the core current within the 50 uA supply row. At tt the core gives 275 nV/√Hz of the 395 nV/√Hz
-(the triode devices more than the squaring devices), the load 243 nV/√Hz (its
+would need about six times the core current within the 50 uA supply row. At tt the core gives 275 nV/√Hz of the 396 nV/√Hz
+(the triode devices more than the squaring devices), the load 245 nV/√Hz (its
 source degeneration resistors first) and the amplifier with its isolation resistor
 144 nV/√Hz. The analysis and three attempts are recorded in `doc/attempts/noise.rst`. These figures come from the noisebreak
 testbench as `make datasheet` runs it (`signoff sim sim/godquar_sim.toml noisebreak
@@ -238,7 +239,7 @@ The ports of the top cell `godquar` (`cells/godquar.spice`) are listed below.
 | PD | input | Power-down, CMOS level. High powers down. A Schmitt trigger with a 1.5 MΩ pull-down, so an open pin runs the channel |
 | IREF | input | 1 uA bias reference current, sunk by the channel in operation and in power-down |
 | VCM | input | Output mid-scale reference from the ADC, 0.85 to 0.925 V. It returns the feedback divider current through 200 kΩ from the amplifier |
-| OUT | output | VCM + G·(XP − XN)·(YP − YN), G = 20 /V (lo) or 10 /V (hi) at tt, ±400 mV full scale, measured against the VCM pin. It reaches the pin through 50 kΩ and drives no DC load. The bandwidth row and a 2 us acquisition hold with up to 2.5 pF on OUT, and the amplifier stays stable from 0.3 to 5 pF. A 2 pF sampling capacitor reset to either rail settles to 0.4 mV within 1.64 us (kickback, both channel runs of section 2, core extracted) |
+| OUT | output | VCM + G·(XP − XN)·(YP − YN), G = 20 /V (lo) or 10 /V (hi) at tt, ±400 mV full scale, measured against the VCM pin. It reaches the pin through 50 kΩ and drives no DC load. The bandwidth row and a 2 us acquisition hold with up to 2.5 pF on OUT, and the amplifier stays stable from 0.3 to 5 pF. A 2 pF sampling capacitor reset to either rail settles to 0.4 mV within 1.61 us (kickback, both channel runs of section 2, core extracted) |
 
 The output resistance of VQ was taken at tt, slow_cold and fast_hot from the shift of
 VQ under 0.1 uA injected into it, in a scratch operating-point testbench with every
@@ -254,22 +255,22 @@ is named.
 
 The conversion gain follows K·R_L, the product of the squaring devices' µ·C_ox and
 the res_high_po load, and both are high at ss and 0 C and low at ff and 70 C. The
-demodulated output of a full-scale in-phase carrier therefore reads 147.7 to
-252.3 mV over the locked corners, −26 % to +26 % of the 200.9 mV at tt. The gain
+demodulated output of a full-scale in-phase carrier therefore reads 147.2 to
+250.9 mV over the locked corners, −26 % to +26 % of the 199.9 mV at tt. The gain
 cannot be narrowed without a loop that tracks K·R_L, which the channel does not have,
 so the ADC or the system calibration must take the spread. The range ratio holds
 within 1.97 to 1.99 at every corner.
 
 The channel draws 46.7 uA from VDD at tt, and IREF adds 1 uA from the reference,
-47.7 uA in all. The X-referred noise is 395 nV/√Hz at 50 kHz. Supply ripple reaches
-OUT − VCM attenuated by 57.7 to 64.7 dB at 1 kHz and by 54.3 to 79.3 dB at 50 kHz at
+47.7 uA in all. The X-referred noise is 396 nV/√Hz at 50 kHz. Supply ripple reaches
+OUT − VCM attenuated by 57.7 to 64.7 dB at 1 kHz and by 54.2 to 80.0 dB at 50 kHz at
 the locked and crossing corners, except at sf, 1.62 V, 0 C, where the figures are
-43.3 dB and 42.0 dB. Near 1 MHz the amplifier's loop gain is about one, and the
-attenuation falls to 8.0 to 13.2 dB in lo and 10.5 to 26.2 dB in hi, short of the
+43.4 dB and 41.5 dB. Near 1 MHz the amplifier's loop gain is about one, and the
+attenuation falls to 8.9 to 14.3 dB in lo and 10.8 to 28.2 dB in hi, short of the
 project's own 15 dB at most corners. The rows are out of reach within the channel, so
-the chip's supply must give a buck regulator's ripple at least 9 dB more rejection at
+the chip's supply must give a buck regulator's ripple at least 7 dB more rejection at
 1 MHz, from its regulator or a capacitor at the supply pin (`doc/datasheet.rst`,
-section 4). The attenuation stays above 8.0 dB at every frequency up to 10 MHz. These figures come from the
+section 4). The attenuation stays above 8.5 dB at every frequency up to 10 MHz. These figures come from the
 psrr testbench in the two channel runs (core extracted). A replica of the Miller
 branch on the amplifier's mirror diode keeps the supply current of the compensation
 capacitor out of the first stage.
@@ -286,9 +287,9 @@ The core's common-mode current then carries the x² and y² terms at twice the c
 up to about 1 uA a node with X's common mode 50 mV low, and the load returns it
 through a 20 pF capacitor on the string's centre tap, while the CMFB loop holds the
 rest. With a 50 Hz common mode of ±50 mV at the pins, the demodulated output stays
-within 0.36 % of full scale in lo and 0.65 % in hi of its value with no common mode,
+within 0.40 % of full scale in lo and 0.88 % in hi of its value with no common mode,
 and a 50 mV step of the common mode never moves it by 4 mV (electrode, every locked
-and crossing corner). The nodes' common mode moves by at most 66 mV over the carrier
+and crossing corner). The nodes' common mode moves by at most 52 mV over the carrier
 cycle at full scale (node_cm_lo, node_cm_hi). Before this load, the same 50 Hz
 common mode put the nodes into a state that swung from 0.35 to 1.29 V every cycle at
 sf, 1.62 V, 0 C, and the output was off by 6.0 % there and by up to 27.8 % at ss,
@@ -303,12 +304,12 @@ carrier period before the next change repeated, averaged over half a carrier per
 (one period of the second harmonic) in windows that begin after the change, with
 each window's mean placed at its centre. An ideal step therefore reads zero, and a
 decay reads its true time within 0.2 us. The demodulated output settles within 4 mV
-(1 % of full scale) 5.7 to 8.5 us after either change with a lo full-scale carrier,
-and 5.7 to 11.7 us with X at the hi full scale, so that lo is overloaded two times
+(1 % of full scale) 5.6 to 8.2 us after either change with a lo full-scale carrier,
+and 5.7 to 11.4 us with X at the hi full scale, so that lo is overloaded two times
 (rangestep, every locked and crossing corner). OUT itself, sample by sample, stays
 up to 5 mV from its final waveform for longer, because the carrier ripple's shape
 follows the inputs' common mode as it settles with the network. That raw figure is
-printed as rng_raw_up_us and rng_raw_down_us and reads up to 1,338 us with X at the
+printed as rng_raw_up_us and rng_raw_down_us and reads up to 1,388 us with X at the
 hi full scale (sf_cold_low_vdd), against 137 us before the CMFB pairs' resistors
 were doubled (design note 44), which left the carrier ripple's shape more dependent
 on the nodes' common mode. The ADC must therefore average over whole carrier periods,
@@ -318,18 +319,19 @@ as section 7.2 of the datasheet asks.
 
 The VCM pin returns the current of the amplifier's 200 kΩ feedback divider, ±2 uA at
 full-scale output, so a 10 kΩ source moves it by ±20 mV. With the source from 0.85 to
-0.925 V the full-scale output stays within 1.8 mV of its value at 0.9 V at tt,
-slow_cold, fast_hot and sf, 1.62 V, 0 C, in both ranges. Above that window the hi
-range loses headroom at 1.62 V and 0 C first: 0.95 V costs 4.5 mV at slow_cold and
-1.0 V costs 15 mV there and 55 mV at sf, 1.62 V, 0 C. These figures come from a DC
-sweep of the VCM source at each corner with X at ±full scale and Y at +full scale (a
-scratch testbench with the core extracted and the other blocks as schematic), not
-from a sign-off row.
+0.925 V the full-scale output stays within 1.5 mV of its value at 0.9 V at tt,
+slow_cold, fast_hot and sf, 1.62 V, 0 C, in both ranges. Above that window the
+output loses headroom at 1.62 V and 0 C first: 0.95 V costs 3.2 mV at slow_cold and
+3.4 mV at sf, 1.62 V, 0 C, and 1.0 V costs 8.6 mV at slow_cold and 62 mV at sf.
+These figures are the points with X at ±full scale and Y at +full scale of the dcgrid
+testbench with its VCM source moved (`signoff sim sim/godquar_sim.toml dcgrid
+--corner C --at vcmref=V`, core extracted and the other blocks as schematic), not a
+sign-off row.
 
 ### 5.4 Start-up
 
 With the inputs driven from sources that already sit at VQ, OUT settles within 4 mV
-43.1 to 50.8 us after a 10 us supply ramp at the locked corners
+41.5 to 49.5 us after a 10 us supply ramp at the locked corners
 and at the crossings (startup). It does not stay inside the ADC's range while it
 does. OUT rises past its final value as A and B recover, up to 1.83 V at fast_hot,
 1.77 V at tt and 1.95 V at ss, 1.98 V, 0 C, between 22 and 38 us (startup.txt of
@@ -341,7 +343,7 @@ of up to 10 uA into both pins, for 342 to 610 us after the ramp, and
 turns itself off. By the sizes of its mirrors it adds about 24 uA to the supply with
 the pins at VQ and up to about 44 uA with them far below it (not taken from a run).
 The signal passes while it runs, so the demodulated output settles
-within 4 mV 180 to 299 us after the ramp in both ranges at
+within 4 mV 181 to 297 us after the ramp in both ranges at
 every locked and crossing corner (startnet). Data is valid 1 ms after power-up, and
 the ADC must ignore OUT until then. Without the precharge the same testbench read
 2.9 to 3.6 ms (channel of a452ecc, scratch worktree).
@@ -357,8 +359,8 @@ current fed from a sink of that diode that runs in power-down only, holds VQ wit
 value in the same range (pd_vq_lo, pd_vq_hi, from operating points). The supply in
 power-down is 0.48 uA at tt and at most 0.66 uA at any corner (pd_supply_tt,
 pd_supply, 750 to 800 us after PD rises). After PD falls the demodulated output
-settles within 4 mV in 28.6 to 39 us through the network with a
-full-scale carrier, and in at most 33.3 us when RNG changed during
+settles within 4 mV in 28.6 to 38.8 us through the network with a
+full-scale carrier, and in at most 33.0 us when RNG changed during
 power-down (wake_lo, wake_hi, wake_rng_lo, wake_rng_hi). The keeper drives the
 network's 4 nF through about 1 MΩ of its own, so after RNG changes in power-down VQ
 reaches the new range's value with about 5 ms; the inputs then start about 20 mV
@@ -370,7 +372,7 @@ RNG and PD each pass through a Schmitt trigger whose output drives every switch 
 its function, so the channel is in one range or the other, and running or down, at
 every pin level. The thresholds lie between 0.573 V falling and 1.23 V
 rising over the corners. Over a slow sweep of either pin from 0 to VDD and back, the
-supply stays at or below 50.1 uA and OUT within 0.1 % of full scale
+supply stays at or below 50.2 uA and OUT within 0.1 % of full scale
 of one of its two values, away from the 50 us (RNG) or 100 us (PD) after each
 switching (ctlpins). The same sweep of RNG on the channel of a452ecc read up to
 89.0 uA at fast_hot, with OUT between the ranges over part of the sweep.
@@ -402,6 +404,7 @@ the crossing corners listed below.
 | fast_hot_low_vdd | ff | 1.62 V | 70 C | low |
 | slow_cold_low_rc | ss | 1.62 V | 0 C | low |
 | fast_hot_high_rc | ff | 1.98 V | 70 C | high |
+| fast_cold_low_vdd_high_rc | ff | 1.62 V | 0 C | high |
 | sf_cold_low_vdd | sf | 1.62 V | 0 C | typical |
 | fs_hot_high_vdd | fs | 1.98 V | 70 C | typical |
 
