@@ -81,6 +81,9 @@ tt, with the extracted core.
 | noise (stretch) | ≤ 150 nV/√Hz | 396 nV/√Hz, missed, out of reach | tt only |
 | sfdr (stretch) | ≥ 50 dB | 58.7 dB (model) | 54.2 dB (slow_cold, model) |
 
+The SFDR row comes from the model, which has no even-order term (see the model
+paragraph below).
+
 The project adds rows of its own, listed in the next table from the same run. The
 trim floor is taken with zero input in lo and the input common mode 50 mV below VQ.
 The common-mode rows move the input common mode of X and Y together 50 mV to either
@@ -166,7 +169,10 @@ The Verilog-A model (`model/godquar.va`) is fitted by the model bench to the
 transistors at each corner, with the core extracted. In the run above its
 demodulated output differs from the transistors' by 0.064 to 0.141 % at the locked
 corners, in both ranges. On a 20 ms demodulated record of a 1 kHz envelope on the
-50 kHz carrier it gives an SFDR of 54.2 dB or more (slow_cold). The fitted-gain rows hold the
+50 kHz carrier it gives an SFDR of 54.2 dB or more (slow_cold). That figure is
+from the model, which has no even-order term. On transistors the hi range at
+slow_cold falls below 50 dB, limited by the envelope's second harmonic (49.1 dB in a
+scratch 20 ms transient of the channel with the same envelope, core extracted). The fitted-gain rows hold the
 model's gain at each corner within 5 % of its characterised value (at tt, of the
 design gain), so that a change of the load or the core moves a figure of the model.
 
@@ -234,16 +240,24 @@ The ports of the top cell `godquar` (`cells/godquar.spice`) are listed below.
 | VDD, VSS | supply | 1.62 to 1.98 V, and ground |
 | XP, XN | input | X, differential, common mode within ±50 mV of VQ. Full scale ±100 mV (lo) or ±200 mV (hi) |
 | YP, YN | input | Y, differential, common mode within ±50 mV of VQ. Full scale ±200 mV |
-| VQ | output | Input common-mode reference, about 0.86 V at tt, with an output resistance of 97 to 115 kΩ. It must carry no DC current. In power-down a keeper holds it, with about 1 MΩ |
+| VQ | output | Input common-mode reference, about 0.86 V at tt, with an output resistance of 97 to 115 kΩ in lo, and more in hi. It must carry no DC current. In power-down a keeper holds it, with about 1 MΩ |
 | RNG | input | Range select, CMOS level. Low selects lo, high selects hi. A Schmitt trigger with a 1.5 MΩ pull-down, so an open pin selects lo |
 | PD | input | Power-down, CMOS level. High powers down. A Schmitt trigger with a 1.5 MΩ pull-down, so an open pin runs the channel |
 | IREF | input | 1 uA bias reference current, sunk by the channel in operation and in power-down |
 | VCM | input | Output mid-scale reference from the ADC, 0.85 to 0.925 V. It returns the feedback divider current through 200 kΩ from the amplifier |
 | OUT | output | VCM + G·(XP − XN)·(YP − YN), G = 20 /V (lo) or 10 /V (hi) at tt, ±400 mV full scale, measured against the VCM pin. It reaches the pin through 50 kΩ and drives no DC load. The bandwidth row and a 2 us acquisition hold with up to 2.5 pF on OUT, and the amplifier stays stable from 0.3 to 5 pF. A 2 pF sampling capacitor reset to either rail settles to 0.4 mV within 1.61 us (kickback, both channel runs of section 2, core extracted) |
 
-The output resistance of VQ was taken at tt, slow_cold and fast_hot from the shift of
-VQ under 0.1 uA injected into it, in a scratch operating-point testbench with every
-block from its schematic. The VCM window is explained in section 5.3.
+The output resistance of VQ was taken in the lo range at tt, slow_cold and fast_hot
+from the shift of VQ under 0.1 uA injected into it, in a scratch operating-point
+testbench with every block from its schematic. The VCM window is explained in
+section 5.3.
+
+The linearity rows are met with the inputs' common mode at VQ and VCM at 0.9 V. At
+slow_cold in the hi range the linearity error reads 1.36 % with the inputs 50 mV above
+VQ and 1.31 % with VCM at 0.925 V (`signoff sim sim/godquar_sim.toml dcgrid --corner
+slow_cold --at cmoffset=0.05` and `--at vcmref=0.925`, core extracted). At ff,
+1.62 V, 0 C with high passives, inputs 50 mV above VQ take it to 2.03 %, past the 2 %
+of the row (`--corner fast_cold_low_vdd_high_rc --at cmoffset=0.05`).
 
 ## 5. Operation
 
@@ -344,8 +358,10 @@ turns itself off. By the sizes of its mirrors it adds about 24 uA to the supply 
 the pins at VQ and up to about 44 uA with them far below it (not taken from a run).
 The signal passes while it runs, so the demodulated output settles
 within 4 mV 181 to 297 us after the ramp in both ranges at
-every locked and crossing corner (startnet). Data is valid 1 ms after power-up, and
-the ADC must ignore OUT until then. Without the precharge the same testbench read
+every locked and crossing corner (startnet). Data is valid 1 ms after the supply
+reaches 1.62 V with a 10 us supply ramp, and the ADC must ignore OUT until then. With
+a 2 ms ramp from zero the precharge ends before the supply is up, and data is not
+valid 1 ms after the supply reaches 1.62 V. Without the precharge the same testbench read
 2.9 to 3.6 ms (channel of a452ecc, scratch worktree).
 
 ### 5.5 Power-down
