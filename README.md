@@ -79,10 +79,7 @@ tt, with the extracted core.
 | startup | ≤ 100 us | 46.8 us | 46.8 us (tt) |
 | model_gain | ±3 % | 0.109 % | 0.141 % (slow_cold) |
 | noise (stretch) | ≤ 150 nV/√Hz | 396 nV/√Hz, missed, out of reach | tt only |
-| sfdr (stretch) | ≥ 50 dB | 58.7 dB (model) | 54.2 dB (slow_cold, model) |
-
-The SFDR row comes from the model, which has no even-order term (see the model
-paragraph below).
+| sfdr (stretch) | ≥ 50 dB | 58.7 dB (model, no even-order term, see below) | 54.2 dB (slow_cold, model) |
 
 The project adds rows of its own, listed in the next table from the same run. The
 trim floor is taken with zero input in lo and the input common mode 50 mV below VQ.
